@@ -1,0 +1,45 @@
+# Biltick build and checks
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all logic conversion test pytest signoff pending ring_gain clean
+
+all: conversion
+
+include rtl/rtl.mk
+
+logic: build/biltick_cosim.so
+
+# whole circuit at one corner, codes printed by the post script
+conversion: logic
+	$(SIGNOFF) sim signoff/biltick.toml conversion --corner $(CORNER)
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# ring gain over current at every corner, recorded by hand in the ring gain note
+ring_gain:
+	@for corner in tt ss_cold ff_hot; do \
+		for current in 4u 6u 8.5u 11u 14u; do \
+			echo "== $$corner $$current"; \
+			$(SIGNOFF) sim signoff/biltick.toml ring_gain --corner $$corner --at iring=$$current || exit 1; \
+		done; \
+	done
+
+clean:
+	rm -rf build spec

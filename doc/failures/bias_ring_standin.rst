@@ -1,0 +1,12 @@
+Ring stand-in of the header replica sat at 1.6 V
+================================================
+
+The first operating point at tt (``op_tt.sp``) gave vhdr = 2.70 V and a
+replica ring top of 1.61 V at 1 uA, against the 1.0 to 1.2 V intended for the
+ring top at 11 uA. The pfet_01v8 of the stand-in had its drain and source
+swapped, and the 2/0.5 um pfet_01v8 alone needs about 1.0 V at 1 uA.
+
+The diode was rewired and the stand-in resized to a pfet_01v8 of 8/0.15 um
+over an nfet_01v8 of 4/0.5 um, which gives 1.19 V at tt, 1.35 V at ss_cold and
+0.92 V at ff_hot, and vhdr = 2.22 V at tt. The stand-in is to be replaced by a
+replica of the ring once the ring is sized.

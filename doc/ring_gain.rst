@@ -1,0 +1,268 @@
+Ring oscillator and tap buffers
+===============================
+
+Each ring is 11 pseudo-differential stages of 1.8 V devices, stacked under one V/I converter output and running on its current alone.
+The stage follows Section II-D and Fig. 2(d) of "A 1.2 mW 67.5 dB SQDR VCO-Based Sigma-Delta ADC with Non-linearity Cancellation Technique" (Yadav and Sun): two forward inverters and a cross-coupled latch pair at one third of their strength.
+Eleven tap buffers restore each ring's swing to 1.8 V logic for the tap flip-flops.
+
+Ring stage
+----------
+
+The ring top sits near the pfet threshold, so both devices of an inverter run close to threshold.
+At a 0.8 V gate drive pfet_01v8 carries about six times more current at 0.15 um than at 0.22 um, and nfet_01v8 is several times stronger than either.
+The forward pmos is therefore 1.9/0.15 um and the forward nmos 0.42/0.75 um, which gives roughly equal pull-up and pull-down.
+The latch devices are the forward devices at one third of the width (pmos) or three times the length (nmos, already at minimum width).
+The pmos bodies are on the ring top and the nmos bodies on vss.
+
+.. list-table:: ring_stage ports
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - top
+     - Ring top, fed by the ring current
+   * - vss
+     - Ground
+   * - in_p, in_n
+     - Outputs of the previous stage
+   * - out_p, out_n
+     - Outputs, inverted from in_p and in_n
+
+Ring
+----
+
+Stage k drives stage k+1 and stage 10 drives stage 0, so each half is an odd loop and the latches keep the halves complementary.
+While run is low and hold is high, an nfet_01v8 (0.84/0.15 um) holds n0 at vss and a pfet_01v8 (10/0.15 um, gate on run) holds p0 at the ring top.
+The hold pfet has only the ring top as gate drive, so it is wide.
+Both halves then stop in one differential state and start together when run rises.
+
+.. list-table:: ring ports
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - top
+     - Ring top, fed only by a current
+   * - vss
+     - Ground
+   * - run, hold
+     - Complementary 1.8 V levels, run high to oscillate
+   * - p0 to p10, n0 to n10
+     - Stage outputs, swinging between vss and top
+
+Tap buffer
+----------
+
+The buffer is an nfet_01v8 input pair (1.5/0.15 um) on a footer switch (gate en), with a cross-coupled pfet load and an output inverter on drain_p, so out follows p.
+Each load pfet has its own limiter pfet (0.42/4 um, gate on vss), which keeps the load below what a near-threshold input sinks.
+There is no static path while awake.
+In sleep the footer is off and a pfet pulls drain_p to vdd, so out is low and no gate floats.
+Every pfet in the buffer is at least 0.22 um long to keep its leakage low at ff_hot.
+
+.. list-table:: tap_buffer ports
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - vdd, vss
+     - 1.8 V logic supply and ground
+   * - en
+     - High when awake, low in sleep
+   * - p, n
+     - Differential input from one ring stage
+   * - out
+     - 1.8 V logic level, high when p is high
+
+Ring gain
+---------
+
+The testbench benches/ring_gain.sp contains one ring, its 11 tap buffers, each loaded by 5 fF as an estimate of a flip-flop input and its wire, and one sleeping tap buffer.
+The ring top is fed by an ideal current source (.param iring) from avdd.
+The ring is held for 200 ns and released.
+The frequency is taken from 10 periods of tap0 that start 1 us after release, and the top voltage and the tap buffer current are averaged over the 2 us after that point.
+Each run was made with ngspice 45 on one thread, from a copy of the deck with the corner's .lib section, vdd, avdd and temperature put in and iring set.
+A run took 27 to 37 s of CPU time, and the 21 runs below took 686 s together.
+Rerunning tt at 8.5 uA with a 50 ps time step in place of 200 ps moved the frequency by 0.02 % and the tap buffer current by 2 % (88 s of CPU time).
+
+.. list-table:: Ring frequency and top voltage, benches/ring_gain.sp
+   :header-rows: 1
+
+   * - Corner
+     - Ring current (uA)
+     - Frequency (MHz)
+     - Top voltage (V)
+   * - tt
+     - 4
+     - 13.4
+     - 0.808
+   * - tt
+     - 6
+     - 18.4
+     - 0.850
+   * - tt
+     - 8.5
+     - 24.1
+     - 0.892
+   * - tt
+     - 11
+     - 29.1
+     - 0.928
+   * - tt
+     - 14
+     - 34.7
+     - 0.966
+   * - ss_cold
+     - 4
+     - 12.1
+     - 0.896
+   * - ss_cold
+     - 6
+     - 17.5
+     - 0.936
+   * - ss_cold
+     - 8.5
+     - 23.4
+     - 0.976
+   * - ss_cold
+     - 11
+     - 28.6
+     - 1.009
+   * - ss_cold
+     - 14
+     - 34.2
+     - 1.045
+   * - ff_hot
+     - 4
+     - 12.4
+     - 0.700
+   * - ff_hot
+     - 6
+     - 17.5
+     - 0.745
+   * - ff_hot
+     - 8.5
+     - 23.3
+     - 0.791
+   * - ff_hot
+     - 11
+     - 28.6
+     - 0.830
+   * - ff_hot
+     - 14
+     - 34.4
+     - 0.871
+
+The gain is taken between 6.1 and 10.9 uA, which are the ring currents at negative and positive full scale, from two more runs at each corner.
+The code at positive full scale is 17.6 x (f(10.9 uA) - f(6.1 uA)) with f in MHz, and the span from negative to positive full scale is twice that.
+
+.. list-table:: Ring gain between 6.1 and 10.9 uA, benches/ring_gain.sp
+   :header-rows: 1
+
+   * - Corner
+     - f(6.1 uA) (MHz)
+     - f(10.9 uA) (MHz)
+     - Gain (MHz/uA)
+     - Code at +FS
+     - Span (codes)
+   * - tt
+     - 18.7
+     - 29.0
+     - 2.14
+     - 181
+     - 362
+   * - ss_cold
+     - 17.7
+     - 28.4
+     - 2.22
+     - 187
+     - 375
+   * - ff_hot
+     - 17.8
+     - 28.4
+     - 2.21
+     - 187
+     - 373
+
+The highest frequency at full scale is 28.6 MHz at ff_hot and 11 uA, below the specification's 50 MHz.
+The gain varies by only 4 % over the three corners, because a lower ring top at ff_hot offsets the faster devices.
+The frequency rises less than in proportion to the current (f/I is 2.83 MHz/uA at 8.5 uA and tt, the slope 2.14 MHz/uA), so the tt span is below the 470 codes that a proportional ring would give.
+
+Tap buffer current
+------------------
+
+.. list-table:: Tap buffer supply, benches/ring_gain.sp
+   :header-rows: 1
+
+   * - Figure
+     - Corner, ring current
+     - Value
+   * - Average vdd current of one awake buffer, ring at 24.1 MHz
+     - tt, 8.5 uA
+     - 0.80 uA (1.44 uW)
+   * - Sleep leakage of 22 buffers
+     - ff_hot
+     - 0.96 nA
+   * - Sleep leakage of 22 buffers
+     - tt
+     - 0.11 nA
+
+The sleep figure is 22 times the current of the one sleeping buffer in the testbench, with its inputs at vss as in sleep.
+The 22 buffers are identical at that bias and no mismatch is simulated.
+
+Hold and release
+----------------
+
+A separate hold-and-release transient, which is not kept in the repository, was run on the ring with its 11 tap buffers.
+The ring current ramps from 0 over 200 ns while the ring is held, and run rises at 1.2 us.
+In every case each tap made at most one transition while the top ramped up, to its held level, and no tap or ring node toggled after 0.6 us of hold.
+After release the halves ran complementary, and p0 and n0 were on the same side of half the top for at most the times listed at stage 0 and stage 5.
+
+.. list-table:: Hold and release transient
+   :header-rows: 1
+
+   * - Corner, ring current
+     - Top held (V)
+     - p0 held (V)
+     - n0 rises after release (ns)
+     - p0 falls after release (ns)
+     - Longest same-side time, stage 0 and 5 (ns)
+   * - tt, 8.5 uA
+     - 0.783
+     - 0.764
+     - 0.74
+     - 2.24
+     - 1.5, 0.6
+   * - ss_cold, 8.5 uA
+     - 0.881
+     - 0.835
+     - 1.04
+     - 1.74
+     - 0.7, 0.3
+   * - ss_cold, 4 uA
+     - 0.820
+     - 0.682
+     - 1.75
+     - 1.95
+     - 0.8, 0.3
+   * - ff_hot, 8.5 uA
+     - 0.620
+     - 0.616
+     - 0.54
+     - 3.34
+     - 2.8, 1.1
+   * - ff_hot, 4 uA
+     - 0.554
+     - 0.551
+     - 0.84
+     - 6.04
+     - 5.2, 2.1
+
+Note that p0 falls up to 5.2 ns after n0 rises at ff_hot and 4 uA, more than one stage delay, because p0 carries the drain of the hold pfet and falls through the long nmos.
+The latches pull the halves together within five stages.
+The start delay that the model uses must come from the wake testbench, not from this table.
+
+Not yet covered
+---------------
+
+The ring was not run with mismatch, with the V/I converter and header in place of the ideal current source, or at the crossed corners.
+The tap buffer works down to a 0.6 V input at ff_hot with 6.4 ns edges, and a held ring top at ff_hot and 4 uA is 0.554 V, so the held tap levels there rest on a small margin.

@@ -1,0 +1,1 @@
+"""Measurements that the Biltick testbenches run on their simulation records."""

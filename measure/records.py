@@ -1,0 +1,74 @@
+"""Reading the records that testbenches write with ngspice's wrdata."""
+
+import os
+import pathlib
+import re
+
+import numpy
+
+
+class RecordError(Exception):
+    """A record that is missing, short or unreadable."""
+
+
+def _column_name(word):
+    """v(xdut.pa0) is read as pa0: records name nets by their last part."""
+    match = re.fullmatch(r"v\((.+)\)", word.strip(), re.IGNORECASE)
+    return (match[1] if match else word).lower().split(".")[-1]
+
+
+def read(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise RecordError(f"{path}: {len(lines)} lines, too short to be a record")
+
+    names = [_column_name(word) for word in lines[0].split()]
+    if len(set(names)) != len(names):
+        raise RecordError(f"{path}: repeated column names {names}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise RecordError(f"{path}:{number}: {len(words)} values where the header names {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number in '{line[:80]}'") from None
+
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise RecordError(f"{path}: a value is not finite")
+    time = table[:, 0]
+    if numpy.any(numpy.diff(time) <= 0):
+        raise RecordError(f"{path}: time does not rise on every row")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def column(record, name):
+    try:
+        return record[name.lower()]
+    except KeyError:
+        raise RecordError(f"the record has no column {name}; it has {sorted(record)}") from None
+
+
+def folder():
+    """The run folder of a signoff bench, where the deck wrote its records."""
+    place = os.environ.get("SIGNOFF_DIR")
+    if not place:
+        raise RecordError("SIGNOFF_DIR is not set, so the run folder is unknown")
+    return pathlib.Path(place)
+
+
+def last_value(text, name):
+    """The last 'name = number' that a simulation log printed."""
+    found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise RecordError(f"the log never printed {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise RecordError(f"{name} = {found[-1]} is not a number") from None

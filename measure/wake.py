@@ -1,0 +1,132 @@
+"""Wake-up time, ring start faults and the tail current at window open, from the wake testbench."""
+
+import os
+import sys
+
+import numpy
+
+from measure import codes as code_reader
+from measure.records import RecordError, column, folder, read
+
+STAGES = 11
+TOLERANCE_LSB = 2
+REQUESTS = 4
+
+# a tap may settle once when its buffer wakes, after that any change while held is a fault
+HELD_CHANGES_ALLOWED = 1
+# stages in transition at once in a ring with one edge pair
+TRANSITION_STAGES = 3
+START_WINDOW = 200e-9
+START_BLANK = 5e-9
+
+
+def wake_time(release, found, tolerance=TOLERANCE_LSB):
+    """Time from release to the first code within tolerance of the settled (last) code."""
+    if len(found) < 2:
+        raise RecordError(f"{len(found)} codes after release, at least 2 needed to know the settled code")
+    settled = found[-1][1]
+    for time, code in found:
+        if abs(code - settled) <= tolerance:
+            if time <= release:
+                raise RecordError("a code came before the release")
+            return time - release
+    raise AssertionError("unreachable: the last code is within tolerance of itself")
+
+
+def _intervals(time, level, rising):
+    """(start, end) index pairs where level is high (rising True) or low."""
+    state = level if rising else ~level
+    edges = numpy.flatnonzero(numpy.diff(state.astype(int))) + 1
+    bounds = numpy.concatenate(([0] if state[0] else [], edges, [len(time)] if state[-1] else []))
+    return list(zip(bounds[0::2].astype(int), bounds[1::2].astype(int)))
+
+
+def _changes(signal):
+    return int(numpy.count_nonzero(numpy.diff(signal.astype(int))))
+
+
+def ring_faults(record, ring, supply):
+    """Reasons that one ring failed to hold or to start differentially; empty when it behaved."""
+    time = column(record, "time")
+    run = column(record, "ring_run") > supply / 2
+    awake = column(record, "bias_en") > supply / 2
+    taps = [column(record, f"t{ring}{stage}") > supply / 2 for stage in range(STAGES)]
+    top = column(record, f"r{ring}")
+    halves = [(column(record, f"p{ring}{stage}"), column(record, f"n{ring}{stage}")) for stage in range(STAGES)]
+    reasons = []
+
+    held = ~run & awake
+    for begin, end in _intervals(time, held, rising=True):
+        worst = max(_changes(tap[begin:end]) for tap in taps)
+        if worst > HELD_CHANGES_ALLOWED:
+            reasons.append(f"a tap changed {worst} times while held from {time[begin] * 1e9:.0f} ns")
+
+    releases = numpy.flatnonzero(run[1:] & ~run[:-1]) + 1
+    if not len(releases):
+        raise RecordError(f"ring {ring} was never released")
+    for release in releases:
+        inside = (time > time[release] + START_BLANK) & (time < time[release] + START_WINDOW)
+        if not inside.any():
+            raise RecordError(f"the record ends within {START_WINDOW * 1e9:.0f} ns of a release")
+        if sum(_changes(tap[inside]) for tap in taps) < STAGES:
+            reasons.append(f"latched after the release at {time[release] * 1e9:.0f} ns")
+            continue
+        middle = top[inside] / 2
+        same = sum(((p[inside] > middle) == (n[inside] > middle)).astype(int) for p, n in halves)
+        if same.max() > TRANSITION_STAGES:
+            reasons.append(f"{int(same.max())} stages in common mode after the release at {time[release] * 1e9:.0f} ns")
+    return reasons
+
+
+def tail_error_pct(record, window_open):
+    """Tail current at the first window's opening against its value at the end of the record."""
+    time = column(record, "time")
+    tail = column(record, "itail")
+    settled = tail[-1]
+    if settled == 0:
+        raise RecordError("the tail current is zero at the end of the record")
+    return float(100 * abs(numpy.interp(window_open, time, tail) - settled) / abs(settled))
+
+
+def main():
+    supply = float(_environment("SIGNOFF_VDD"))
+    record = read(folder() / "wake.txt")
+    time = column(record, "time")
+    asleep = column(record, "sleep") > supply / 2
+    falls = numpy.flatnonzero(~asleep[1:] & asleep[:-1]) + 1
+    if len(falls) != 1:
+        raise RecordError(f"sleep fell {len(falls)} times, once expected")
+    release = time[falls[0]]
+
+    found = code_reader.decode(record, supply)
+    run = column(record, "ring_run") > supply / 2
+    opens = numpy.flatnonzero(run[1:] & ~run[:-1]) + 1
+    if not len(opens):
+        raise RecordError("no window opened")
+
+    faults = 0
+    for ring in ("a", "b"):
+        reasons = ring_faults(record, ring, supply)
+        for reason in reasons:
+            print(f"ring {ring}: {reason}")
+        faults += bool(reasons)
+
+    print("codes: " + " ".join(str(code) for _, code in found))
+    print(f"wake_us = {wake_time(release, found) * 1e6:.4f}")
+    print(f"ring_start_faults = {faults}")
+    print(f"tail_error_pct = {tail_error_pct(record, time[opens[0]]):.4f}")
+    print(f"missed_codes = {max(REQUESTS - len(found), 0)}")
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise RecordError(f"{name} is not set")
+    return value
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as error:
+        sys.exit(f"wake: {error}")

@@ -1,0 +1,75 @@
+"""Synthetic records with known answers, in the layout that the testbenches write."""
+
+import numpy
+
+SUPPLY = 1.8
+STAGES = 11
+
+
+def write(path, columns):
+    names = list(columns)
+    table = numpy.column_stack([columns[name] for name in names])
+    header = " ".join(name if name == "time" else f"v({name})" for name in names)
+    numpy.savetxt(path, table, fmt="%.7g", header=header, comments="")
+
+
+def code_record(codes, period=0.25e-6, step=2.5e-9, bits=10):
+    """valid pulses of 10 ns, one a period, each carrying one code on code0..code9."""
+    time = numpy.arange(0, period * (len(codes) + 1), step)
+    valid = numpy.zeros_like(time)
+    words = numpy.zeros_like(time, dtype=int)
+    for index, code in enumerate(codes):
+        start = (index + 0.5) * period
+        pulse = (time >= start) & (time < start + 10e-9)
+        valid[pulse] = SUPPLY
+        words[(time >= start - 20e-9) & (time < start + 40e-9)] = code & ((1 << bits) - 1)
+    columns = {"time": time, "valid": valid}
+    for bit in range(bits):
+        columns[f"code{bit}"] = SUPPLY * ((words >> bit) & 1)
+    return columns
+
+
+def tone_record(amplitude=2.4e-6, second_dbc=-40.0, third_dbc=-60.0, frequency=1e6, periods=3, step=2.5e-9):
+    """ia and ib of a differential tone with known second and third harmonics and an incoherent ring ripple."""
+    time = numpy.arange(0, periods / frequency, step)
+    phase = 2 * numpy.pi * frequency * time
+    difference = amplitude * (numpy.sin(phase) + 10 ** (second_dbc / 20) * numpy.sin(2 * phase)
+                              + 10 ** (third_dbc / 20) * numpy.sin(3 * phase + 0.4))
+    ripple = 1e-9 * numpy.sin(2 * numpy.pi * 23.7e6 * time)
+    common = 8.5e-6 + ripple
+    return {"time": time, "ia": common + difference / 2, "ib": common - difference / 2}
+
+
+def ring_levels(phase_steps):
+    """Tap levels of an 11-stage ring, one edge pair, after a number of half-stage phase steps."""
+    position = numpy.floor(phase_steps).astype(int) % (2 * STAGES)
+    stage = numpy.arange(STAGES)[:, None]
+    return ((position[None, :] - stage) % (2 * STAGES)) < STAGES
+
+
+def wake_record(fault=None, frequency=24e6, step=0.5e-9):
+    """Both rings held from 100 ns to 300 ns, released for a window, then held again; one ring may carry a fault."""
+    time = numpy.arange(0, 1.2e-6, step)
+    awake = time >= 50e-9
+    run = (time >= 300e-9) & (time < 1100e-9)
+    columns = {"time": time, "sleep": SUPPLY * ~awake, "bias_en": SUPPLY * awake, "ring_run": SUPPLY * run}
+    for ring in ("a", "b"):
+        running = run.copy()
+        if ring == "a" and fault == "latched":
+            running[:] = False
+        steps = 2 * STAGES * frequency * numpy.cumsum(running) * step
+        if ring == "a" and fault == "toggles_held":
+            steps = steps + 2 * STAGES * frequency * numpy.cumsum(~running & (time > 150e-9)) * step
+        taps = ring_levels(steps)
+        top = 1.0 * awake
+        columns[f"r{ring}"] = top
+        for stage in range(STAGES):
+            columns[f"t{ring}{stage}"] = SUPPLY * taps[stage]
+            columns[f"p{ring}{stage}"] = top * taps[stage]
+            low = ~taps[stage] if not (ring == "a" and fault == "common_mode" and stage % 2) else taps[stage]
+            columns[f"n{ring}{stage}"] = top * low
+    for bit in range(10):
+        columns[f"code{bit}"] = numpy.zeros_like(time)
+    columns["valid"] = numpy.zeros_like(time)
+    columns["itail"] = 10e-6 * (1 - numpy.exp(-numpy.maximum(time - 50e-9, 0) / 100e-9))
+    return columns

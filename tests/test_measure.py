@@ -1,0 +1,133 @@
+import pathlib
+
+import numpy
+import pytest
+
+import synthetic
+from measure import codes, conversion, linearity, records, wake
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+SUPPLY = synthetic.SUPPLY
+
+
+# codes and static figures
+
+def test_known_record_decodes_signed_codes():
+    found = codes.decode(records.read(CASES / "conversion_known_inl.txt"), SUPPLY)
+    assert [code for _, code in found] == [-240, -118, 3, 121, 240, -238]
+
+
+def test_known_record_figures():
+    found = codes.decode(records.read(CASES / "conversion_known_inl.txt"), SUPPLY)
+    assert conversion.figures(found) == {"span_codes": 480, "min_step_codes": 118, "inl_lsb": 3.0, "repeat_diff_codes": 2}
+
+
+def test_falling_sweep_gives_negative_span_and_step():
+    assert codes.span([240, 121, 3, -118, -240]) == -480
+    assert codes.smallest_step([240, 121, 3, -118, -240]) == -122
+
+
+def test_smallest_step_in_both_orders():
+    assert codes.smallest_step([0, 10, 60]) == 10
+    assert codes.smallest_step([0, 50, 60]) == 10
+
+
+def test_inl_picks_the_largest_deviation_in_both_orders_and_signs():
+    assert codes.endpoint_inl([-200, -97, 0, 104, 200]) == 4.0
+    assert codes.endpoint_inl([-200, -104, 0, 97, 200]) == 4.0
+    assert codes.endpoint_inl([-200, -100, 0, 100, 200]) == 0.0
+
+
+def test_truncated_record_fails():
+    with pytest.raises(records.RecordError):
+        records.read(CASES / "conversion_truncated.txt")
+
+
+def test_garbled_record_fails():
+    with pytest.raises(records.RecordError):
+        records.read(CASES / "conversion_garbled.txt")
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.read(tmp_path / "absent.txt")
+
+
+def test_pulse_cut_by_the_end_fails(tmp_path):
+    columns = synthetic.code_record([5, 6])
+    keep = columns["time"] < 0.375e-6 + 5e-9
+    synthetic.write(tmp_path / "cut.txt", {name: values[keep] for name, values in columns.items()})
+    with pytest.raises(records.RecordError):
+        codes.decode(records.read(tmp_path / "cut.txt"), SUPPLY)
+
+
+def test_too_few_codes_fail():
+    found = [(0.0, 1), (1.0, 2), (2.0, 3), (3.0, 4)]
+    with pytest.raises(records.RecordError):
+        conversion.figures(found)
+
+
+# spectrum
+
+def test_tone_of_known_third_harmonic():
+    record = records.read(CASES / "tone_hd3.txt")
+    assert linearity.differential_hd3(record, 1e6) == pytest.approx(-60.0, abs=0.2)
+
+
+def test_third_harmonic_is_not_the_second():
+    record = synthetic.tone_record(second_dbc=-70.0, third_dbc=-50.0)
+    assert linearity.differential_hd3(record, 1e6) == pytest.approx(-50.0, abs=0.2)
+
+
+def test_double_harmonic_reads_six_db_higher():
+    low = linearity.differential_hd3(synthetic.tone_record(third_dbc=-60.0), 1e6)
+    high = linearity.differential_hd3(synthetic.tone_record(third_dbc=-60.0 + 20 * numpy.log10(2)), 1e6)
+    assert high - low == pytest.approx(6.02, abs=0.1)
+
+
+def test_too_few_periods_fail():
+    with pytest.raises(records.RecordError):
+        linearity.differential_hd3(synthetic.tone_record(periods=2), 1e6)
+
+
+def test_partial_period_record_fails():
+    record = synthetic.tone_record(periods=3)
+    keep = record["time"] < 2.7e-6
+    with pytest.raises(records.RecordError):
+        linearity.differential_hd3({name: values[keep] for name, values in record.items()}, 1e6)
+
+
+# wake-up
+
+def test_wake_time_takes_first_code_near_settled():
+    found = [(1.3e-6, 200), (2.2e-6, 231), (3.1e-6, 232), (4.0e-6, 232)]
+    assert wake.wake_time(0.1e-6, found) == pytest.approx(2.1e-6)
+
+
+def test_wake_time_with_settled_first():
+    found = [(1.3e-6, 230), (2.2e-6, 200), (3.1e-6, 232)]
+    assert wake.wake_time(0.1e-6, found) == pytest.approx(1.2e-6)
+
+
+def test_wake_time_needs_two_codes():
+    with pytest.raises(records.RecordError):
+        wake.wake_time(0.0, [(1e-6, 3)])
+
+
+def test_clean_rings_have_no_fault():
+    record = synthetic.wake_record()
+    assert wake.ring_faults(record, "a", SUPPLY) == []
+    assert wake.ring_faults(record, "b", SUPPLY) == []
+
+
+@pytest.mark.parametrize("fault", ["toggles_held", "latched", "common_mode"])
+def test_each_ring_fault_is_found_on_its_ring_only(fault):
+    record = synthetic.wake_record(fault)
+    assert wake.ring_faults(record, "a", SUPPLY) != []
+    assert wake.ring_faults(record, "b", SUPPLY) == []
+
+
+def test_tail_error_at_window_open():
+    record = synthetic.wake_record()
+    expected = 100 * numpy.exp(-(300e-9 - 50e-9) / 100e-9)
+    assert wake.tail_error_pct(record, 300e-9) == pytest.approx(expected, rel=0.01)

@@ -1,0 +1,52 @@
+# Biltick
+
+Biltick is a hard macro on SKY130 that reads out one compute-in-memory column. The column's differential bitline voltage drives a cross-coupled PMOS V/I converter, whose two output currents each run an 11-stage current-controlled ring oscillator. Conversion logic samples the rings' taps at 100 MHz, counts the phase each ring advances over a window of 80 cycles (0.8 us) and returns the difference as a 10-bit signed code. Between conversions the macro sleeps with every bias off.
+
+The V/I converter and the rings run from avdd (3.3 V), the tap buffers and the logic from vdd (1.8 V). The converter, after Yadav and Sun (A 1.2 mW 67.5 dB SQDR VCO-Based Sigma-Delta ADC with Non-linearity Cancellation Technique, Section II-C), cross-connects a small PMOS pair to a large one so that the small pair cancels the large pair's third-order term.
+
+```
+            avdd                                                      vdd
+              |                                                        |
+ inp --+  +---------+ ia +--------+ ra +--------+  p, n x 11  +-----------+ taps_a[10:0]
+       +->| vi_core |--->| header |--->| ring A |------------>| tap       |-------------+
+ inn --+  | 2 pairs |    |        |    +--------+             | buffers   |             v
+          | R1, R2  | ib |        | rb +--------+             | x 22      |     +--------------+
+          | sinks   |--->|        |--->| ring B |------------>|           |---->| biltick_ctrl | code[9:0]
+          +---------+    +--------+    +--------+             +-----------+     | (logic)      | valid, ready
+              ^ vtail, vcas, vsink  ^ vhdr    ^ ring_run, ring_hold             |              | accepted
+ iref --> +---------------------------------------------+ <-- bias_en, bias_fast |  wake-up     | <-- clk, rst_n
+          | bias: mirrors, replicas, switches, shifters |                       |  sequence    |     sleep, start
+          +---------------------------------------------+                       +--------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Building and checking
+
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every figure against the locked limits in `signoff/biltick.limits.toml`, which the project keeps as an unchanged copy. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the logic's d_cosim library and runs the whole circuit through the five-level conversion at the typical corner, printing the codes |
+| `make test` | Runs the measurement tests with pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make conversion CORNER=ss_cold` | The whole-circuit conversion at one corner |
+| `make ring_gain` | The ring gain record at the three corners (outside CI) |
+
+`.ci/run` installs what the checks use and calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One SPICE subcircuit a block: vi_core, ring_stage, ring, tap_buffer, level_shifter, bias, and the top biltick_analog |
+| `rtl/` | biltick_ctrl and its submodules in SystemVerilog, the d_cosim wrapper and its make rules |
+| `benches/` | ngspice testbenches, one a figure group |
+| `measure/` | Python measurements that the testbenches' post scripts run, with tests in `tests/` |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design review, ring gain record and design failure notes |
+
+## Open items
+
+PENDING_TEXT
