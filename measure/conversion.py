@@ -1,10 +1,7 @@
 """Static figures of the five-level conversion testbench."""
 
-import os
-import sys
-
 from measure import codes as code_reader
-from measure.records import RecordError, folder, read
+from measure.records import RecordError, environment, folder, read, run
 
 # -FS, -FS/2, 0, +FS/2, +FS, then -FS again
 LEVELS = 5
@@ -25,17 +22,12 @@ def figures(found):
 
 
 def main():
-    supply = os.environ.get("SIGNOFF_VDD")
-    if supply is None:
-        raise RecordError("SIGNOFF_VDD is not set")
-    found = code_reader.decode(read(folder() / "conversion.txt"), float(supply))
+    supply = float(environment("SIGNOFF_VDD"))
+    found = code_reader.decode(read(folder() / "conversion.txt"), supply)
     print("codes: " + " ".join(str(code) for _, code in found))
     for name, value in figures(found).items():
         print(f"{name} = {value:g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except RecordError as error:
-        sys.exit(f"conversion: {error}")
+    run(main, "conversion")

@@ -1,10 +1,8 @@
 """Third harmonic of the V/I converter's differential ring current."""
 
-import sys
-
 import numpy
 
-from measure.records import RecordError, column, folder, read
+from measure.records import RecordError, column, folder, read, run
 from measure.spectrum import harmonic_dbc
 
 TONE_HZ = 1e6
@@ -26,7 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except RecordError as error:
-        sys.exit(f"linearity: {error}")
+    run(main, "linearity")

@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import sys
 
 import numpy
 
@@ -55,6 +56,13 @@ def column(record, name):
         raise RecordError(f"the record has no column {name}; it has {sorted(record)}") from None
 
 
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise RecordError(f"{name} is not set")
+    return value
+
+
 def folder():
     """The run folder of a signoff bench, where the deck wrote its records."""
     place = os.environ.get("SIGNOFF_DIR")
@@ -72,3 +80,11 @@ def last_value(text, name):
         return float(found[-1])
     except ValueError:
         raise RecordError(f"{name} = {found[-1]} is not a number") from None
+
+
+def run(main, label):
+    """Runs a post script's main, turning a bad record into a failed exit with its reason."""
+    try:
+        main()
+    except RecordError as error:
+        sys.exit(f"{label}: {error}")

@@ -1,19 +1,18 @@
 """Wake-up time, ring start faults and the tail current at window open, from the wake testbench."""
 
-import os
-import sys
-
 import numpy
 
 from measure import codes as code_reader
-from measure.records import RecordError, column, folder, read
+from measure.records import RecordError, column, environment, folder, read, run
 
 STAGES = 11
 TOLERANCE_LSB = 2
 REQUESTS = 4
 
-# a tap may settle once when its buffer wakes, after that any change while held is a fault
-HELD_CHANGES_ALLOWED = 1
+# When the hold closes, the edge in flight and the edge launched at stage 0 can each pass a tap once.
+HELD_CHANGES_ALLOWED = 2
+# a held ring must be still for this long before it is released
+STILL_BEFORE_RELEASE = 20e-9
 # stages in transition at once in a ring with one edge pair
 TRANSITION_STAGES = 3
 START_WINDOW = 200e-9
@@ -60,6 +59,9 @@ def ring_faults(record, ring, supply):
         worst = max(_changes(tap[begin:end]) for tap in taps)
         if worst > HELD_CHANGES_ALLOWED:
             reasons.append(f"a tap changed {worst} times while held from {time[begin] * 1e9:.0f} ns")
+        late = begin + numpy.searchsorted(time[begin:end], time[end - 1] - STILL_BEFORE_RELEASE)
+        if max(_changes(tap[late:end]) for tap in taps):
+            reasons.append(f"a tap still moved within {STILL_BEFORE_RELEASE * 1e9:.0f} ns of the release at {time[end - 1] * 1e9:.0f} ns")
 
     releases = numpy.flatnonzero(run[1:] & ~run[:-1]) + 1
     if not len(releases):
@@ -89,7 +91,7 @@ def tail_error_pct(record, window_open):
 
 
 def main():
-    supply = float(_environment("SIGNOFF_VDD"))
+    supply = float(environment("SIGNOFF_VDD"))
     record = read(folder() / "wake.txt")
     time = column(record, "time")
     asleep = column(record, "sleep") > supply / 2
@@ -118,15 +120,5 @@ def main():
     print(f"missed_codes = {max(REQUESTS - len(found), 0)}")
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise RecordError(f"{name} is not set")
-    return value
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except RecordError as error:
-        sys.exit(f"wake: {error}")
+    run(main, "wake")

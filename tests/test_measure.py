@@ -120,11 +120,16 @@ def test_clean_rings_have_no_fault():
     assert wake.ring_faults(record, "b", SUPPLY) == []
 
 
-@pytest.mark.parametrize("fault", ["toggles_held", "latched", "common_mode"])
+@pytest.mark.parametrize("fault", ["toggles_held", "late_settle", "latched", "common_mode"])
 def test_each_ring_fault_is_found_on_its_ring_only(fault):
     record = synthetic.wake_record(fault)
     assert wake.ring_faults(record, "a", SUPPLY) != []
     assert wake.ring_faults(record, "b", SUPPLY) == []
+
+
+def test_one_late_step_is_the_only_reason():
+    reasons = wake.ring_faults(synthetic.wake_record("late_settle"), "a", SUPPLY)
+    assert len(reasons) == 1 and "within 20 ns" in reasons[0]
 
 
 def test_tail_error_at_window_open():

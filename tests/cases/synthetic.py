@@ -60,6 +60,8 @@ def wake_record(fault=None, frequency=24e6, step=0.5e-9):
         steps = 2 * STAGES * frequency * numpy.cumsum(running) * step
         if ring == "a" and fault == "toggles_held":
             steps = steps + 2 * STAGES * frequency * numpy.cumsum(~running & (time > 150e-9)) * step
+        if ring == "a" and fault == "late_settle":
+            steps = steps + (time >= 290e-9)
         taps = ring_levels(steps)
         top = 1.0 * awake
         columns[f"r{ring}"] = top

@@ -19,6 +19,24 @@ The V/I converter and the rings run from avdd (3.3 V), the tap buffers and the l
           +---------------------------------------------+                       +--------------+
 ```
 
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| avdd, vdd, vss | supply | 3.3 V, 1.8 V, 0 | |
+| inp, inn | in | analog | Bitline pair, 0.7 V common mode, full scale +/-200 mV differential |
+| iref | in | analog | 2 uA reference current into the macro, opened in sleep |
+| clk | in | vdd | 100 MHz conversion clock |
+| rst_n | in | vdd | Asynchronous reset, active low, which puts the macro to sleep. Release it away from a rising clock edge |
+| sleep | in | vdd | 1 powers the analog down and aborts a window in progress |
+| start | in | vdd | A rising level requests one conversion. One request is kept while a window runs, during the rest time or before ready. Held high at the end of a window, it runs the next window at once with the rings left running |
+| code[9:0] | out | vdd | Two's complement code of the last window, saturated at -512 and +511 |
+| valid | out | vdd | One-cycle pulse with each new code, three cycles after the window's last edge |
+| ready | out | vdd | Awake and settled, 35 cycles after sleep falls |
+| accepted | out | vdd | One-cycle pulse on the edge that opens the window a request asked for |
+
+A single conversion starts from held rings. ring_run rises on the edge that takes the window's first sample and falls 80 cycles later, and a new single window waits at least 8 cycles with the rings held, so that every ring has settled into its held state. The code is 17.6 codes per MHz of difference between ring A and ring B, and a positive input gives a positive code.
+
 ## Results
 
 RESULTS_TABLE
