@@ -8,6 +8,9 @@ XLSF avdd vdd vss bias_fast fast fast_b level_shifter
 XMSW iref en nref vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the pin path in sleep
 XMNR0 nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR1 nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate charge of the kick capacitor lifts nref near its level when en rises,
+* because the 2 uA pin current alone takes about 70 ns to charge the mirror gates
+XMKR nref en nref vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNRD nref en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vtail diode, 2 uA into 4 tail units
@@ -20,7 +23,7 @@ XMPD2 vtail vtail avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as
 XMPD3 vtail vtail avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPUT vtail en avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wake boost, nine diode units and 18 uA at the same density
+* wake boost, 54 diode units and 27 uA at the same density
 * the boost leg is switched at its gates, so that its drains do not kick nref when it stops
 XMSWF nfg fast nref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak pull-down, because fast_b rises before fast falls and a strong one drains nref
@@ -43,6 +46,15 @@ XMNF14 fast_g nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.
 XMNF15 fast_g nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNF16 fast_g nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNF17 fast_g nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF18 fast_g nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF19 fast_g nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF20 fast_g nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF21 fast_g nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF22 fast_g nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF23 fast_g nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF24 fast_g nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF25 fast_g nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF26 fast_g nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPF0 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPF1 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPF2 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -79,6 +91,24 @@ XMPF32 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435
 XMPF33 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPF34 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPF35 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF36 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF37 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF38 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF39 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF40 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF41 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF42 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF43 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF44 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF45 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF46 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF47 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF48 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF49 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF50 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF51 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF52 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPF53 fast_g fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMJF fast_g fast_b vtail avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ joins the boost diodes to vtail
 XMJD vtail fast vtail avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy takes back the charge of the join switch
 * the boost node is released when bias_fast falls and held at avdd only in sleep,
@@ -92,6 +122,23 @@ XMCB vcas vcas ycas avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5 nf=2 ad=0.58 a
 XMCA ycas vcas avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=8.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of the tail density, so the tails keep about 0.65 V
 XMPUC vcas en avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* cascode bias boost, four replicas at the same density
+XMNCF0 ncf nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNCF1 ncf nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNCF2 ncf nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNCF3 ncf nfg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSWCF vcasf fast ncf vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCBF0 vcasf vcasf ycasf0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMCAF0 ycasf0 vcasf avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=8.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCBF1 vcasf vcasf ycasf1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMCAF1 ycasf1 vcasf avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=8.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCBF2 vcasf vcasf ycasf2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMCAF2 ycasf2 vcasf avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=8.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCBF3 vcasf vcasf ycasf3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMCAF3 ycasf3 vcasf avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=8.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJC vcasf fast_b vcas avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPUCF vcasf en avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * sink bias, tail copy into two sink units
 XMPS0 ts vtail avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPS1 ts vtail avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -101,14 +148,36 @@ XMCS vsink vcas ts avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.0 l=0.5 nf=4 ad=0.87 as
 XMNS0 vsink vsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMNS1 vsink vsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMNSD vsink en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sink bias boost, once more the leg while bias_fast is high
+* sink bias boost, four times the leg while bias_fast is high
+* the boost units are diodes on their own node, because units left on vsink
+* pulled it down by about 50 mV when their drains fell at the end of the boost
 XMPSF0 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPSF1 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPSF2 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPSF3 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNSF0 vsx vsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNSF1 vsx vsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPSF4 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPSF5 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPSF6 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPSF7 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPSF8 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPSF9 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPSF10 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPSF11 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPSF12 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPSF13 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPSF14 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPSF15 vsx fast_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNSF0 vsx vsx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNSF1 vsx vsx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNSF2 vsx vsx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNSF3 vsx vsx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNSF4 vsx vsx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNSF5 vsx vsx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNSF6 vsx vsx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNSF7 vsx vsx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMJS vsx fast vsink vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNSXD vsx en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJSD vsink fast_b vsink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy for the join switch
 
 * header bias, low-overdrive feed into one header finger and the ring stand-in
 XMNH nh nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58

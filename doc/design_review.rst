@@ -28,7 +28,7 @@ First reading
    * - R3
      - The vtail diode at 2 uA settles the 1.8 pF tail gate line with a time constant near 225 ns. A fixed boost of charge misses the needed voltage at ss_cold or overshoots at ff_hot.
      - Serious
-     - While bias_fast is high, nine more diode units and an 18 uA leg join the vtail diode at the same current density, so the line converges on its final voltage with a time constant near 23 ns.
+     - While bias_fast is high (30 cycles), boost diode units and a boost leg join the vtail diode at the same current density (54 units and 27 uA in the present bias), a replica boost joins vcas and a boost of four times the sink leg joins vsink, so each line converges on its final voltage.
      - Rows wake_time and tail_error (wake.tail_error_pct, the tail current error when the first window opens).
    * - R4
      - Free-running rings make each count the floor of the phase advance plus an arbitrary residue, so single codes scatter by up to 2 and the 2 LSB rows fail on quantization alone.

@@ -1,6 +1,6 @@
 module biltick_ctrl #(
     parameter int WINDOW = 80,
-    parameter int N_FAST = 25,
+    parameter int N_FAST = 30,
     parameter int N_BIAS = 35,
     parameter int N_REST = 8
 ) (

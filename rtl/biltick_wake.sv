@@ -1,5 +1,5 @@
 module biltick_wake #(
-    parameter int N_FAST = 25,
+    parameter int N_FAST = 30,
     parameter int N_BIAS = 35
 ) (
     input  logic clk,

@@ -10,3 +10,5 @@ The diode was rewired and the stand-in resized to a pfet_01v8 of 8/0.15 um
 over an nfet_01v8 of 4/0.5 um, which gives 1.19 V at tt, 1.35 V at ss_cold and
 0.92 V at ff_hot, and vhdr = 2.22 V at tt. The stand-in is to be replaced by a
 replica of the ring once the ring is sized.
+
+The testbenches named here were scratch decks of bias and vi_core with stand-ins for the rings, run by hand with ngspice and not kept in the repository.

@@ -18,3 +18,5 @@ its gates through a weak pull-down (0.42/8 um), and a half-size dummy on the
 join switch takes back its charge. The same run then gave a tail error of
 0.02 % at tt and -0.12 % at ff_hot, before the cascode bias was made faster
 (see the note on wake slewing).
+
+The testbenches named here were scratch decks of bias and vi_core with stand-ins for the rings, run by hand with ngspice and not kept in the repository.

@@ -1,20 +1,57 @@
 Tail and sink bias not settled when the first window opens
 ==========================================================
 
-This failure is open. In the wake testbench (``wake_tt.sp`` and
-``wake_ffhot.sp``, bias_fast falling 250 ns after bias_en rises) the main tail
-current is 1.2 % low at tt and 0.8 % low at ff_hot 350 ns after the wake,
-against 0.5 %, and the ring current is 14 % high at tt because vsink is still
-0.1 V low.
+This failure is open at ss_cold. The scratch wake testbench of bias, vi_core,
+both rings and their tap buffers reads the main tail current (XMC1p) and the
+header currents when the rings are released, 360 ns after bias_en rises,
+against their values 2 us after it, at 0 mV differential input.
 
-The boost does not converge before bias_fast falls. vtail must first slew
-about 1.4 V on roughly 2 pF with the 20 uA of the boost, which takes close to
-150 ns, and the reference node needs another 50 ns to charge through the 2 uA
-pin current. Only the last 50 ns of the boost are spent on the 23 ns
-exponential settling. vsink is slower still, because the sinks carry about
-0.36 pF of gate area for matching and their bias leg carries 2 uA plus a 2 uA
-boost.
+.. list-table::
+   :header-rows: 1
 
-Candidate fixes are a longer boost (N_FAST near 30 cycles with the window at
-40), a larger boost current for the first part of the boost only, and a boost
-on the sink bias in proportion to its gate area. None has been run yet.
+   * - Bias, bias_fast length
+     - Corner
+     - Tail error
+     - Ring current error
+   * - first boost, 250 ns
+     - tt
+     - -0.95 %
+     - +13.6 %
+   * - first boost, 250 ns
+     - ss_cold
+     - -3.39 %
+     - +14.3 %
+   * - first boost, 250 ns
+     - ff_hot
+     - -0.48 %
+     - +11.0 %
+   * - present bias, 250 ns
+     - tt
+     - -0.47 %
+     - +0.00 %
+   * - present bias, 300 ns
+     - tt
+     - -0.10 %
+     - +0.06 %
+   * - present bias, 300 ns
+     - ss_cold
+     - -1.25 %
+     - -1.00 %
+   * - present bias, 300 ns
+     - ff_hot
+     - -0.00 %
+     - -0.14 %
+
+The first boost lost about 70 ns while the 2 uA pin current charged the
+mirror gates on nref, vcas came down from avdd on 1 uA, and vsink could not
+rise before vtail had fallen. A kick capacitor on nref driven by en, four
+cascode replicas joined to vcas, a tail boost of 27 uA on 54 diode units and
+a sink boost of four times its leg were added. At tt vtail now starts to fall
+about 30 ns earlier, vcas settles by 100 ns and vsink no longer lags the tail.
+
+At ss_cold the boosted tail line still settles with a time constant near
+40 ns and ends about 4 mV above its final level when bias_fast falls at 300 ns.
+The 2 uA diode alone then removes little of that before the window opens, and
+vcas stays about 2 mV high. Neither a longer boost nor a later window alone
+closes ss_cold, because the tail is still 1.0 % low 390 ns after bias_en
+rises in the same run. A faster tail convergence at ss_cold has not been run.
