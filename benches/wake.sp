@@ -19,7 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(sleep) v(bias_en) v(ring_run) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7) v(ta8) v(ta9) v(ta10) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10) v(xdut.ra) v(xdut.rb) v(xdut.pa0) v(xdut.pa1) v(xdut.pa2) v(xdut.pa3) v(xdut.pa4) v(xdut.pa5) v(xdut.pa6) v(xdut.pa7) v(xdut.pa8) v(xdut.pa9) v(xdut.pa10) v(xdut.na0) v(xdut.na1) v(xdut.na2) v(xdut.na3) v(xdut.na4) v(xdut.na5) v(xdut.na6) v(xdut.na7) v(xdut.na8) v(xdut.na9) v(xdut.na10) v(xdut.pb0) v(xdut.pb1) v(xdut.pb2) v(xdut.pb3) v(xdut.pb4) v(xdut.pb5) v(xdut.pb6) v(xdut.pb7) v(xdut.pb8) v(xdut.pb9) v(xdut.pb10) v(xdut.nb0) v(xdut.nb1) v(xdut.nb2) v(xdut.nb3) v(xdut.nb4) v(xdut.nb5) v(xdut.nb6) v(xdut.nb7) v(xdut.nb8) v(xdut.nb9) v(xdut.nb10) v(vdd) @m.xdut.xvi.xmc1p.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 0.5n 4.25u
+tran 0.5n 4.5u
 
 * largest voltage across a ring or tap-buffer device, from any state
 meas tran stress_ra max v(xdut.ra)

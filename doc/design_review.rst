@@ -81,7 +81,7 @@ Second reading
    * - S1
      - At ss_cold and -FS ring A runs near 11 MHz and needs up to 45 ns to settle into its held state. A new single window that opens 10 ns after the last one ended starts from a state that still carries extra edges, and its count reads tens of codes high.
      - Serious
-     - The logic keeps ring_run low for at least 8 cycles (N_REST) before a new single window opens.
+     - The logic keeps ring_run low for at least 16 cycles (N_REST) before a new single window opens. The wake testbench showed the slower ring at +FS and ff_hot still settling 79 ns after the hold, with codes of 200, 198, 199 and 198, under a rest of 8 cycles.
      - The wake testbench, whose requests arrive during windows and so are served after exactly the shortest gap, and row repeat_diff.
    * - S2
      - No testbench reported a voltage across the 1.8 V devices. A vhdr that overshoots, or a header that does not clamp, overstresses the rings while codes, power and timing stay within limits.

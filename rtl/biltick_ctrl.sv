@@ -2,7 +2,7 @@ module biltick_ctrl #(
     parameter int WINDOW = 80,
     parameter int N_FAST = 30,
     parameter int N_BIAS = 35,
-    parameter int N_REST = 8
+    parameter int N_REST = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -1,6 +1,6 @@
 module biltick_sequencer #(
     parameter int WINDOW = 80,
-    parameter int N_REST = 8
+    parameter int N_REST = 16
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -35,7 +35,7 @@ The V/I converter and the rings run from avdd (3.3 V), the tap buffers and the l
 | ready | out | vdd | Awake and settled, 35 cycles after sleep falls |
 | accepted | out | vdd | One-cycle pulse on the edge that opens the window a request asked for |
 
-A single conversion starts from held rings. ring_run rises on the edge that takes the window's first sample and falls 80 cycles later, and a new single window waits at least 8 cycles with the rings held, so that every ring has settled into its held state. The code is 17.6 codes per MHz of difference between ring A and ring B, and a positive input gives a positive code.
+A single conversion starts from held rings. ring_run rises on the edge that takes the window's first sample and falls 80 cycles later, and a new single window waits at least 16 cycles with the rings held, so that every ring has settled into its held state (the slower ring at +FS and ff_hot took up to 79 ns). The code is 17.6 codes per MHz of difference between ring A and ring B, and a positive input gives a positive code.
 
 ## Results
 
