@@ -67,4 +67,8 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 
 ## Open items
 
-PENDING_TEXT
+Every item below stands in `signoff/pending`, which `make test` prints, so the verdict of a whole run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+
+- The tail current is 0.77 to 2.13 % from its settled value when the first window opens, against the 0.5 % that the design review set for it. The wake-up itself (1.2 us at every corner) is within its limit.
+- The third harmonic is judged on the schematic. The specification states it for the extracted core, which is not drawn yet.
+- Not built yet: the real-number model and its agreement with the transistors, the logic's own testbench and Icarus reset test, the OpenROAD flow of the logic, the drawn core with its DRC, LVS and extraction, the four planted faults, the datasheet, and the runs at the crossings of the specification's ranges.
