@@ -16,6 +16,9 @@ STILL_BEFORE_RELEASE = 20e-9
 # stages in transition at once in a ring with one edge pair
 TRANSITION_STAGES = 3
 START_WINDOW = 200e-9
+
+# The release itself kicks the tail current by about 1 % for a nanosecond, so the bias is read just before it.
+BEFORE_OPEN = 1e-9
 START_BLANK = 5e-9
 
 
@@ -81,13 +84,15 @@ def ring_faults(record, ring, supply):
 
 
 def tail_error_pct(record, window_open):
-    """Tail current at the first window's opening against its value at the end of the record."""
+    """Tail current just before the first window opens against its value at the end of the record."""
     time = column(record, "time")
     tail = column(record, "itail")
     settled = tail[-1]
     if settled == 0:
         raise RecordError("the tail current is zero at the end of the record")
-    return float(100 * abs(numpy.interp(window_open, time, tail) - settled) / abs(settled))
+    if window_open - BEFORE_OPEN < time[0]:
+        raise RecordError("the record starts after the first window opens")
+    return float(100 * abs(numpy.interp(window_open - BEFORE_OPEN, time, tail) - settled) / abs(settled))
 
 
 def main():

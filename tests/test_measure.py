@@ -134,5 +134,11 @@ def test_one_late_step_is_the_only_reason():
 
 def test_tail_error_at_window_open():
     record = synthetic.wake_record()
-    expected = 100 * numpy.exp(-(300e-9 - 50e-9) / 100e-9)
+    expected = 100 * numpy.exp(-(299e-9 - 50e-9) / 100e-9) / (1 - numpy.exp(-(1.2e-6 - 0.5e-9 - 50e-9) / 100e-9))
     assert wake.tail_error_pct(record, 300e-9) == pytest.approx(expected, rel=0.01)
+
+
+def test_tail_kick_at_the_release_is_not_read():
+    record = synthetic.wake_record()
+    record["itail"][numpy.searchsorted(record["time"], 300e-9)] *= 0.5
+    assert wake.tail_error_pct(record, 300e-9) < 10

@@ -39,7 +39,29 @@ A single conversion starts from held rings. ring_run rises on the edge that take
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (the transistor netlists of every block, with estimated wire loads), from the whole sign-off run `signoff run signoff/biltick.toml` of commit 48409ed in a clean clone on 2026-12-22. The tail error was computed again from the same run's wake records after its measurement was moved to just before the release. Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C).
+
+| Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Smallest step between adjacent levels of five (codes) | at least 60 | 90 | 86 | 99 | met |
+| Span from -FS to +FS (codes) | at least 256 | 360 | 346 | 399 | met |
+| Endpoint INL (LSB) | at most 2 | 0 | 0.5 | 0.75 | met |
+| Active power, both rails, logic excluded (uW) | at most 280 | 135 | | | met |
+| V/I third harmonic, 400 mVpp at 1 MHz (dBc) | at most -54, stretch -66 | -61.7 | -68.8 | -59.3 | met, stretch missed at tt and ff_hot; schematic, not the extracted core |
+| V/I offset sigma, 50 mismatch samples (mV) | at most 3 | 2.31 | | | met |
+| Power-down current, both rails and the iref pin (nA) | at most 300, stretch 100 | | | 7.3 | met |
+| Wake-up to a code within 2 LSB of settled (us) | at most 1.5 | 1.2 | 1.2 | 1.2 | met |
+| Rings starting latched or in common mode | 0 | 0 | 0 | 0 | met |
+| Highest ring frequency at full scale (MHz) | below 50 | 29.1 | 27.8 | 29.2 | met |
+| Repeated single conversion (codes) | 0 | 0 | 0 | 1 | missed at ff_hot |
+| Tail and cascode headroom at +FS (V) | at least 0.75 | 1.45 | 1.06 | 1.89 | met |
+| Tail current error before the first window (%) | at most 0.5 | 0.09 | 1.20 | 0.008 | missed at ss_cold |
+| Requests of the wake sequence without a code | 0 | 0 | 0 | 0 | met |
+| Largest voltage on a 1.8 V device, waking and converting (V) | at most 1.98 | 1.80 | 1.71 | 1.89 | met |
+| Largest voltage on a 1.8 V device, entering sleep and asleep (V) | at most 1.98 | | | 1.89 | met |
+| Header replica feed headroom at +FS (V) | at least 0.2 | 1.08 | 0.50 | 1.82 | met |
+
+The model agreement, the logic testbench and reset test, and the flow's slack and routing rows have no testbench yet.
 
 ## Building and checking
 
@@ -69,6 +91,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 
 Every item below stands in `signoff/pending`, which `make test` prints, so the verdict of a whole run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-- The tail current is 0.77 to 2.13 % from its settled value when the first window opens, against the 0.5 % that the design review set for it. The wake-up itself (1.2 us at every corner) is within its limit.
+- At ss_cold the tail current is 1.2 % from its settled value when the first window opens, against the 0.5 % that the design review set for it. The wake-up itself (1.2 us at every corner) is within its limit.
+- At ff_hot the repeated -FS conversion reads one code away from the first (-199 against -200), where the project asks for none. The level lies on a code boundary, and the cause of the sub-code difference has not been analysed.
 - The third harmonic is judged on the schematic. The specification states it for the extracted core, which is not drawn yet.
 - Not built yet: the real-number model and its agreement with the transistors, the logic's own testbench and Icarus reset test, the OpenROAD flow of the logic, the drawn core with its DRC, LVS and extraction, the four planted faults, the datasheet, and the runs at the crossings of the specification's ranges.
