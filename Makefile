@@ -15,7 +15,8 @@ logic: build/biltick_cosim.so
 
 # whole circuit at one corner, codes printed by the post script
 conversion: logic
-	$(SIGNOFF) sim signoff/biltick.toml conversion --corner $(CORNER)
+	$(SIGNOFF) sim signoff/biltick.toml conversion --corner $(CORNER) --out build/signoff/conversion_$(CORNER)
+	@grep '^codes:' build/signoff/conversion_$(CORNER)/spec/conversion/$(CORNER)/post.log
 
 test: pytest signoff pending
 

@@ -15,11 +15,11 @@ HELD_CHANGES_ALLOWED = 2
 STILL_BEFORE_RELEASE = 20e-9
 # stages in transition at once in a ring with one edge pair
 TRANSITION_STAGES = 3
+START_BLANK = 5e-9
 START_WINDOW = 200e-9
 
 # The release itself kicks the tail current by about 1 % for a nanosecond, so the bias is read just before it.
 BEFORE_OPEN = 1e-9
-START_BLANK = 5e-9
 
 
 def wake_time(release, found, tolerance=TOLERANCE_LSB):
@@ -35,11 +35,10 @@ def wake_time(release, found, tolerance=TOLERANCE_LSB):
     raise AssertionError("unreachable: the last code is within tolerance of itself")
 
 
-def _intervals(time, level, rising):
-    """(start, end) index pairs where level is high (rising True) or low."""
-    state = level if rising else ~level
-    edges = numpy.flatnonzero(numpy.diff(state.astype(int))) + 1
-    bounds = numpy.concatenate(([0] if state[0] else [], edges, [len(time)] if state[-1] else []))
+def _intervals(level):
+    """(start, end) index pairs where level is high."""
+    edges = numpy.flatnonzero(numpy.diff(level.astype(int))) + 1
+    bounds = numpy.concatenate(([0] if level[0] else [], edges, [len(level)] if level[-1] else []))
     return list(zip(bounds[0::2].astype(int), bounds[1::2].astype(int)))
 
 
@@ -58,7 +57,7 @@ def ring_faults(record, ring, supply):
     reasons = []
 
     held = ~run & awake
-    for begin, end in _intervals(time, held, rising=True):
+    for begin, end in _intervals(held):
         worst = max(_changes(tap[begin:end]) for tap in taps)
         if worst > HELD_CHANGES_ALLOWED:
             reasons.append(f"a tap changed {worst} times while held from {time[begin] * 1e9:.0f} ns")
