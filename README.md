@@ -39,7 +39,7 @@ A single conversion starts from held rings. ring_run rises on the edge that take
 
 ## Results
 
-All figures below are from the schematic (the transistor netlists of every block, with estimated wire loads), from the whole sign-off run `signoff run signoff/biltick.toml` of commit 48409ed in a clean clone on 2026-12-22. The tail error was computed again from the same run's wake records after its measurement was moved to just before the release. Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C).
+All figures below are from the schematic (the transistor netlists of every block, with estimated wire loads), from the whole sign-off run `signoff run signoff/biltick.toml` of commit 4780658, made by `.ci/run` in a clean clone on 2026-12-22 (31.5 minutes on 8 cores, verdict SIGNOFF OPEN). Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
