@@ -65,21 +65,7 @@ def environment(name):
 
 def folder():
     """The run folder of a signoff bench, where the deck wrote its records."""
-    place = os.environ.get("SIGNOFF_DIR")
-    if not place:
-        raise RecordError("SIGNOFF_DIR is not set, so the run folder is unknown")
-    return pathlib.Path(place)
-
-
-def last_value(text, name):
-    """The last 'name = number' that a simulation log printed."""
-    found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)", text)
-    if not found:
-        raise RecordError(f"the log never printed {name}")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise RecordError(f"{name} = {found[-1]} is not a number") from None
+    return pathlib.Path(environment("SIGNOFF_DIR"))
 
 
 def run(main, label):
