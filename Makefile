@@ -10,6 +10,8 @@ CORNER ?= tt
 all: conversion
 
 include rtl/rtl.mk
+include layout/layout.mk
+include sweeps/sweeps.mk
 
 logic: build/biltick_cosim.so
 
@@ -23,7 +25,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

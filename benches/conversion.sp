@@ -1,6 +1,9 @@
 Biltick conversion: five single conversions from -FS to +FS, then -FS again
 .param avdd=3.3
+* KLU solves these circuits in about two thirds of the time of the default sparse solver
+.options klu
 .include ../cells/biltick_analog.spice
+.include ../cells/ring_channel.spice
 .include ../cells/ring.spice
 .include ../cells/bias.spice
 .include harness.inc
@@ -19,8 +22,9 @@ vstart start 0 pwl(0 0 1002n 0 1002.1n {vdd} 1012n {vdd} 1012.1n 0 2002n 0 2002.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(avdd) v(vdd) i(vavdd) i(vvdd) i(viref_pin) v(xdut.xvi.s1p) v(xdut.xvi.s1n)
-tran 0.5n 6.95u
+save v(clk) v(ring_run) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7) v(ta8) v(ta9) v(ta10) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(avdd) v(vdd) i(vavdd) i(vvdd) i(viref_pin) v(xdut.xvi.s1p) v(xdut.xvi.s1n)
+* 0.5 ns bounds the step while the rings are held, and the sixth code is out by 6.84 us
+tran 0.5n 6.87u
 
 * active power of both rails and the reference pin over the mid-scale window
 let power = -(v(avdd)*i(vavdd) + v(vdd)*i(vvdd) + v(vdd)*i(viref_pin))
@@ -35,6 +39,9 @@ meas tran headroom_p_min min headroom_p from=5.1u to=5.8u
 meas tran headroom_n_min min headroom_n from=5.1u to=5.8u
 let tail_headroom_v = (headroom_p_min + headroom_n_min - abs(headroom_p_min - headroom_n_min))/2
 print tail_headroom_v
+
+* tap edges at the simulator's own time points, for the phase at each window's last sample
+wrdata conversion_taps.txt v(clk) v(ring_run) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7) v(ta8) v(ta9) v(ta10) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10)
 
 linearize v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 wrdata conversion.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)

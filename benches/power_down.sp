@@ -1,6 +1,7 @@
 Biltick power-down: awake and running, then asleep, supply currents taken from the transient
 .param avdd=3.3
 .include ../cells/biltick_analog.spice
+.include ../cells/ring_channel.spice
 .include ../cells/ring.spice
 .include ../cells/bias.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -18,7 +19,7 @@ vring_run ring_run_source 0 pwl(0 0 400n 0 400.1n {vdd} 600n {vdd} 600.1n 0)
 
 .control
 set num_threads=1
-save v(xdut.ra) v(xdut.rb) v(vdd) i(vavdd) i(vvdd) i(viref_pin)
+save v(xdut.ra) v(xdut.rb) v(xdut.xbias.rrep) v(vdd) i(vavdd) i(vvdd) i(viref_pin)
 tran 1n 3u
 
 * both rails and the reference pin, asleep
@@ -30,12 +31,17 @@ let sleep_na = sleep_current*1e9
 let iref_na = pin_current*1e9
 print sleep_na iref_na
 
-* largest voltage across a ring or tap-buffer device, entering sleep and asleep
-meas tran stress_ra max v(xdut.ra) from=600n to=3u
-meas tran stress_rb max v(xdut.rb) from=600n to=3u
+* ring tops and replica top, entering sleep and asleep
+meas tran top_ra max v(xdut.ra) from=600n to=3u
+meas tran top_rb max v(xdut.rb) from=600n to=3u
+meas tran top_rrep max v(xdut.xbias.rrep) from=600n to=3u
+let top_rings = (top_ra + top_rb + abs(top_ra - top_rb))/2
+let ring_top_v = (top_rings + top_rrep + abs(top_rings - top_rrep))/2
+print ring_top_v
+
+* largest voltage across a 1.8 V device of the rings, the replica or the tap buffers
 meas tran stress_vdd max v(vdd)
-let stress_rings = (stress_ra + stress_rb + abs(stress_ra - stress_rb))/2
-let lv_stress_v = (stress_rings + stress_vdd + abs(stress_rings - stress_vdd))/2
+let lv_stress_v = (ring_top_v + stress_vdd + abs(ring_top_v - stress_vdd))/2
 print lv_stress_v
 .endc
 .end

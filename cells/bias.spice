@@ -10,7 +10,9 @@ XMNR0 nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29
 XMNR1 nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gate charge of the kick capacitor lifts nref near its level when en rises,
 * because the 2 uA pin current alone takes about 70 ns to charge the mirror gates
-XMKR nref en nref vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sized to overshoot nref by about 75 mV at ss_cold, because a kick that falls short there
+* delays the tail boost by some 40 ns and leaves the tail 1.2 % low when the first window opens
+XMKR nref en nref vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNRD nref en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vtail diode, 2 uA into 4 tail units
@@ -119,7 +121,7 @@ XMPUF fast_g en avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29
 XMNC0 nc nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSWC vcas en nc vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCB vcas vcas ycas avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XMCA ycas vcas avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=8.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of the tail density, so the tails keep about 0.65 V
+XMCA ycas vcas avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=8.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three times the tail density, so the tails keep about 0.65 V
 XMPUC vcas en avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode bias boost, four replicas at the same density
@@ -179,16 +181,17 @@ XMJS vsx fast vsink vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 XMNSXD vsx en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMJSD vsink fast_b vsink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy for the join switch
 
-* header bias, low-overdrive feed into one header finger and the ring stand-in
+* header bias, low-overdrive feed into one header finger and the ring replica
 XMNH nh nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSWH ph en nh vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPH ph ph avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, below 0.15 V overdrive
 XMPUH ph en avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPHF vhdr ph avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHR vhdr vhdr rrep vss sky130_fd_pr__nfet_g5v0d10v5 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one header finger
-* ring stand-in, to be replaced by a ring replica once the ring is sized
-XMRP rmid rmid rrep rrep sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRN rmid rmid vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ring replica, one stage with each inverter tied input to output, at the ring's current per stage
+* The static stage needs more top voltage than the running ring at 11 times its current, by about
+* 0.3 V at tt and 0.13 V at ff_hot, so the header keeps a gate drive margin at every corner.
+xrep rrep vss rep_p rep_n rep_p rep_n ring_stage
 XMHD vhdr en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ring top clamps in sleep

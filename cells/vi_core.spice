@@ -5,8 +5,8 @@ XM1 ib inp s1p s1p sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 nf=12 ad=20.3 as=20.3 
 XM2 ia inn s1n s1n sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 nf=12 ad=20.3 as=20.3 pd=144.06 ps=144.06 $ 240 um2 for offset
 
 * small pair, q = 0.25
-XM3 ia inp s2p s2p sky130_fd_pr__pfet_g5v0d10v5 w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XM4 ib inn s2n s2n sky130_fd_pr__pfet_g5v0d10v5 w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XM3 ia inp s2p s2p sky130_fd_pr__pfet_g5v0d10v5 w=30 l=2 nf=4 ad=5.44 as=5.44 pd=38.95 ps=38.95 $ even fingers, so it splits into two wells
+XM4 ib inn s2n s2n sky130_fd_pr__pfet_g5v0d10v5 w=30 l=2 nf=4 ad=5.44 as=5.44 pd=38.95 ps=38.95 $ even fingers, so it splits into two wells
 
 * degeneration, 25 kohm units
 XR1_0 s1p r1m vss sky130_fd_pr__res_high_po w=1.41 l=108

@@ -93,3 +93,68 @@ Second reading
      - Minor
      - start is sampled on every rising clock edge and one request is kept until it is served. accepted pulses when the window it asked for opens.
      - Row missed_requests (wake.missed_codes), with one request before ready and three during windows.
+
+Review of the first landing
+---------------------------
+
+The first whole circuit was read with its records, and single testbenches were rerun at tt and at other points of the specification's ranges. The schematic met every locked row at the three corners, and the findings below lie between the parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - vi_linearity sampled the header currents, which carry every ring edge, over three periods and summed three Hann bins around 3 MHz. In the tt record, bins where no harmonic lies stood at -69 and -68 dBc, and a fit at exactly 1 MHz gave -63.2 dBc where the figure read -61.7.
+     - Serious
+     - The testbench places vi_core, bias and both ring channels at the top level and reads the ring currents at vi_core's ring-top pins with ``.probe``, at the simulator's own time points. The measure fits an offset, a ramp and harmonics 1 to 7 at exactly 1 MHz over four whole periods, each point weighted by its share of time, and prints floor_margin_db.
+     - Rows vi_hd3 and floor_margin (at least 10 dB, every corner). pytest: a tone of known third harmonic under the current packets of two rings at 24 to 30 MHz, read within 1 dB, and the same record with ia and ib swapped.
+   * - L2
+     - vi_linearity, vi_offset and wake read device currents inside vi_core, which vanish once the core is extracted, and with wake go five rows.
+     - Serious
+     - Benches read only the core's ports and its labelled nets ia, ib, s1p, s1n, t1p and t1n, or devices outside it. The ring currents come from ``.probe`` on the core's ra and rb pins, and the wake testbench reads the tail current in the sink-bias leg of the bias block, four tail units on vtail under a cascode on vcas.
+     - Every testbench run at tt with vi_core's layout key (extracted core), and the whole sign-off run, which simulates the extracted core at every corner.
+   * - L3
+     - Each of the 44 ring nodes is routed to the next stage and to its tap buffer, but carried no wire load, so span, the highest frequency and the ring gain record were optimistic.
+     - Serious
+     - 2.6 fF on each ring node in ring_channel, for about 20 um of met1 at 0.13 fF/um from the kit's extraction rules. ia and ib lie inside the drawn core, whose extraction covers them. The ring gain testbench uses ring_channel. At tt and 8.5 uA the ring runs at 20.7 MHz in place of 24.1 MHz.
+     - Rows span, function_corners and ring_frequency, and the ring gain record (Ring oscillator and tap buffers, rerun with the loads).
+   * - L4
+     - vhdr came from a diode stand-in that left 86 mV above the faster ring's top at ff_hot and +FS, and no row watched that margin.
+     - Serious
+     - The stand-in is replaced by one ring stage with each inverter tied input to output, at 1 uA through the replica header finger. ring_frequency prints header_margin_v, the replica top less each ring top at full scale. With 50 mV left at ff_hot (replica feed at a quarter of its current) the faster ring already ran 0.55 % slow, so the bound of 80 mV keeps clear of the point where the header starts to starve the ring, with about 50 mV left for replica-to-header mismatch, which is not simulated.
+     - Row header_margin (at least 0.08 V, every corner) and the planted fault circuit_replica_feed, which it catches.
+   * - L5
+     - The repeated -FS conversion read -199 after -200 at ff_hot, and an integer code could not show how large the memory was.
+     - Serious
+     - The conversion testbench prints each ring's phase at the window's last sample edge and repeat_diff_lsb. At ff_hot ring A lay 0.005 of a step below a whole step in the first conversion and 0.005 above it in the repeat, while the phase difference that the code stands for moved by 0.0054 LSB. The only state found to carry over is the sink gate line, within the simulator's own repeatability of about 0.01 step. With the ring loads of L3 ring A no longer lies on a boundary. The row on the phase difference holds what the circuit can be asked for, because a count on its own boundary can read either way.
+     - Rows repeat_diff (0 codes) and repeat_phase (at most 0.05 LSB), every corner. pytest: phase of a known tap record, rings swapped, both orders, a record cut by its end.
+   * - L6
+     - The whole run took 201 CPU-minutes, 59 of them in vi_offset's 41-point sweep over 50 samples.
+     - Serious
+     - vi_offset takes one Newton step from three DC points, because ``meas dc`` misses a crossing in the first interval of a sweep. conversion, wake and vi_linearity use KLU, wake makes three requests in place of four, and every deck states why its time step and length are what they are.
+     - The CPU time of every testbench at every corner in the whole sign-off run.
+   * - L7
+     - lv_stress_v was the largest of ra, rb and vdd, which is vdd itself, and the sleep row ran at ff_hot alone although vhdr is highest at ss_cold.
+     - Minor
+     - wake and power_down print ring_top_v, the largest of ra, rb and the header replica's top, as its own figure.
+     - Rows ring_top_wake, ring_top_sleep and device_stress_sleep, each at every corner.
+   * - L8
+     - A ring that ran one lap and stalled after its release counted as started, because the measure asked for only 11 tap changes in 195 ns.
+     - Minor
+     - A ring counts as started only if its tap changes between 5 and 200 ns after the release reach 80 % of the rate that it keeps later in the same record.
+     - Row ring_start. pytest: a ring that runs one lap and stalls, a slow start, a record too short to tell.
+   * - L9
+     - The logic bridges switched at 0.9 V and drove 1.8 V at every corner.
+     - Minor
+     - Thresholds at {vdd/2} and output levels at {vdd}.
+     - Every testbench with logic at ss_cold (1.71 V) and ff_hot (1.89 V).
+   * - L10
+     - bias.spice called the cascode replica a third of the tail density where it runs at three times, a failure note reported an Icarus testbench that the project does not hold, and ring_gain.sp drives the ring from an ideal current source.
+     - Minor
+     - The comment and the note are corrected, and the ring gain record says that no model parameter may come from it.
+     - Reading bias.spice, the failure note on the unknown-output check and the ring gain record.

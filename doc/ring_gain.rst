@@ -76,13 +76,14 @@ Every pfet in the buffer is at least 0.22 um long to keep its leakage low at ff_
 Ring gain
 ---------
 
-The testbench benches/ring_gain.sp contains one ring, its 11 tap buffers, each loaded by 5 fF as an estimate of a flip-flop input and its wire, and one sleeping tap buffer.
+The testbench benches/ring_gain.sp contains one ring_channel, which is the ring with its 11 tap buffers, the estimated route of every ring node (2.6 fF) and 5 fF on each tap output for a flip-flop input and its wire, and one sleeping tap buffer.
 The ring top is fed by an ideal current source (.param iring) from avdd.
+The testbench is a design aid: the ideal source stands in for the V/I converter and header, so no model parameter may be taken from it.
 The ring is held for 200 ns and released.
 The frequency is taken from 10 periods of tap0 that start 1 us after release, and the top voltage and the tap buffer current are averaged over the 2 us after that point.
-Each run was made with ngspice 45 on one thread, from a copy of the deck with the corner's .lib section, vdd, avdd and temperature put in and iring set.
-A run took 27 to 37 s of CPU time, and the 21 runs below took 686 s together.
-Rerunning tt at 8.5 uA with a 50 ps time step in place of 200 ps moved the frequency by 0.02 % and the tap buffer current by 2 % (88 s of CPU time).
+
+The figures below come from one run on 2026-12-22 of ``signoff sim signoff/biltick.toml ring_gain --corner tt,ss_cold,ff_hot --at iring=4u,6u,6.1u,8.5u,10.9u,11u,14u -j 1``, on the schematic with the ring node loads in place.
+The 21 runs took 922 s of CPU time together, about 44 s each.
 
 .. list-table:: Ring frequency and top voltage, benches/ring_gain.sp
    :header-rows: 1
@@ -93,66 +94,69 @@ Rerunning tt at 8.5 uA with a 50 ps time step in place of 200 ps moved the frequ
      - Top voltage (V)
    * - tt
      - 4
-     - 13.4
-     - 0.808
+     - 11.4
+     - 0.809
    * - tt
      - 6
-     - 18.4
+     - 15.8
      - 0.850
    * - tt
      - 8.5
-     - 24.1
-     - 0.892
+     - 20.7
+     - 0.893
    * - tt
      - 11
-     - 29.1
-     - 0.928
+     - 25.2
+     - 0.929
    * - tt
      - 14
-     - 34.7
-     - 0.966
+     - 30.0
+     - 0.967
    * - ss_cold
      - 4
-     - 12.1
+     - 10.4
      - 0.896
    * - ss_cold
      - 6
-     - 17.5
+     - 15.0
      - 0.936
    * - ss_cold
      - 8.5
-     - 23.4
+     - 20.1
      - 0.976
    * - ss_cold
      - 11
-     - 28.6
+     - 24.6
      - 1.009
    * - ss_cold
      - 14
-     - 34.2
+     - 29.4
      - 1.045
    * - ff_hot
      - 4
-     - 12.4
+     - 10.7
      - 0.700
    * - ff_hot
      - 6
-     - 17.5
-     - 0.745
+     - 15.2
+     - 0.746
    * - ff_hot
      - 8.5
-     - 23.3
+     - 20.3
      - 0.791
    * - ff_hot
      - 11
-     - 28.6
+     - 24.9
      - 0.830
    * - ff_hot
      - 14
-     - 34.4
+     - 29.9
      - 0.871
 
-The gain is taken between 6.1 and 10.9 uA, which are the ring currents at negative and positive full scale, from two more runs at each corner.
+The ring node loads slow the ring by about 14 % (20.7 MHz at 8.5 uA and tt, against 24.1 MHz without them) and leave the top voltage within 1 mV.
+To first order a ring's current at a given top voltage does not depend on its load, because the load lowers the frequency in proportion to the charge it adds to each edge.
+
+The gain is taken between 6.1 and 10.9 uA, which are the ring currents at negative and positive full scale.
 The code at positive full scale is 17.6 x (f(10.9 uA) - f(6.1 uA)) with f in MHz, and the span from negative to positive full scale is twice that.
 
 .. list-table:: Ring gain between 6.1 and 10.9 uA, benches/ring_gain.sp
@@ -165,27 +169,27 @@ The code at positive full scale is 17.6 x (f(10.9 uA) - f(6.1 uA)) with f in MHz
      - Code at +FS
      - Span (codes)
    * - tt
-     - 18.7
-     - 29.0
-     - 2.14
-     - 181
-     - 362
+     - 16.0
+     - 25.0
+     - 1.87
+     - 158
+     - 315
    * - ss_cold
-     - 17.7
-     - 28.4
-     - 2.22
-     - 187
-     - 375
+     - 15.2
+     - 24.4
+     - 1.91
+     - 162
+     - 323
    * - ff_hot
-     - 17.8
-     - 28.4
-     - 2.21
-     - 187
-     - 373
+     - 15.4
+     - 24.7
+     - 1.93
+     - 163
+     - 326
 
-The highest frequency at full scale is 28.6 MHz at ff_hot and 11 uA, below the specification's 50 MHz.
-The gain varies by only 4 % over the three corners, because a lower ring top at ff_hot offsets the faster devices.
-The frequency rises less than in proportion to the current (f/I is 2.83 MHz/uA at 8.5 uA and tt, the slope 2.14 MHz/uA), so the tt span is below the 470 codes that a proportional ring would give.
+The highest frequency at full scale is 25.2 MHz at tt and 11 uA, below the specification's 50 MHz.
+The gain varies by only 3 % over the three corners, because a lower ring top at ff_hot offsets the faster devices.
+The frequency rises less than in proportion to the current (f/I is 2.44 MHz/uA at 8.5 uA and tt, the slope 1.87 MHz/uA), so the span stays well below what a proportional ring would give.
 
 Tap buffer current
 ------------------
@@ -196,9 +200,9 @@ Tap buffer current
    * - Figure
      - Corner, ring current
      - Value
-   * - Average vdd current of one awake buffer, ring at 24.1 MHz
+   * - Average vdd current of one awake buffer, ring at 20.7 MHz
      - tt, 8.5 uA
-     - 0.80 uA (1.44 uW)
+     - 0.67 uA (1.21 uW)
    * - Sleep leakage of 22 buffers
      - ff_hot
      - 0.96 nA
@@ -212,7 +216,7 @@ The 22 buffers are identical at that bias and no mismatch is simulated.
 Hold and release
 ----------------
 
-A separate hold-and-release transient, which is not kept in the repository, was run on the ring with its 11 tap buffers.
+A separate hold-and-release transient, which is not kept in the repository, was run on the ring with its 11 tap buffers, before the ring node loads were added.
 The ring current ramps from 0 over 200 ns while the ring is held, and run rises at 1.2 us.
 In every case each tap made at most one transition while the top ramped up, to its held level, and no tap or ring node toggled after 0.6 us of hold.
 After release the halves ran complementary, and p0 and n0 were on the same side of half the top for at most the times listed at stage 0 and stage 5.
@@ -264,5 +268,5 @@ The start delay that the model uses must come from the wake testbench, not from 
 Not yet covered
 ---------------
 
-The ring was not run with mismatch, with the V/I converter and header in place of the ideal current source, or at the crossed corners.
+This testbench runs no mismatch, and it has no V/I converter or header in place of the ideal current source. The ring pair under mismatch is recorded in the mismatch records, and the whole-circuit figures at the crossings of the specification's ranges in the crossings record.
 The tap buffer works down to a 0.6 V input at ff_hot with 6.4 ns edges, and a held ring top at ff_hot and 4 uA is 0.554 V, so the held tap levels there rest on a small margin.

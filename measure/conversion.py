@@ -1,6 +1,7 @@
-"""Static figures of the five-level conversion testbench."""
+"""Static figures of the five-level conversion testbench, and the phase behind each code."""
 
 from measure import codes as code_reader
+from measure import phase
 from measure.records import RecordError, environment, folder, read, run
 
 # -FS, -FS/2, 0, +FS/2, +FS, then -FS again
@@ -21,12 +22,27 @@ def figures(found):
     }
 
 
+def repeat_diff_lsb(phases):
+    """Phase of the first conversion at the repeated level less that of the repeat, in LSB."""
+    if len(phases) != LEVELS + 1:
+        raise RecordError(f"{len(phases)} windows, {LEVELS + 1} expected")
+    return phases[REPEATED] - phases[LEVELS]
+
+
 def main():
     supply = float(environment("SIGNOFF_VDD"))
     found = code_reader.decode(read(folder() / "conversion.txt"), supply)
+    taps = read(folder() / "conversion_taps.txt")
+    rings = phase.ring_phases(taps, supply)
+    phases = [a - b for a, b in rings]
     print("codes: " + " ".join(str(code) for _, code in found))
+    print("phases: " + " ".join(f"{value:.4f}" for value in phases))
+    print("ring phases: " + " ".join(f"{a:.4f}/{b:.4f}" for a, b in rings))
     for name, value in figures(found).items():
         print(f"{name} = {value:g}")
+    difference = repeat_diff_lsb(phases)
+    print(f"repeat_diff_lsb = {difference:.4f}")
+    print(f"repeat_phase_lsb = {abs(difference):.4f}")
 
 
 if __name__ == "__main__":

@@ -12,10 +12,14 @@ class RecordError(Exception):
     """A record that is missing, short or unreadable."""
 
 
+MACRO = "xdut."
+
+
 def _column_name(word):
-    """v(xdut.pa0) is read as pa0: records name nets by their last part."""
+    """v(xdut.xchan_a.p0) is read as xchan_a.p0: the macro's own instance name is dropped."""
     match = re.fullmatch(r"v\((.+)\)", word.strip(), re.IGNORECASE)
-    return (match[1] if match else word).lower().split(".")[-1]
+    name = (match[1] if match else word).lower()
+    return name[len(MACRO):] if name.startswith(MACRO) else name
 
 
 def read(path):

@@ -7,7 +7,7 @@ from measure.records import RecordError, column, environment, folder, read, run
 
 STAGES = 11
 TOLERANCE_LSB = 2
-REQUESTS = 4
+REQUESTS = 3
 
 # When the hold closes, the edge in flight and the edge launched at stage 0 can each pass a tap once.
 HELD_CHANGES_ALLOWED = 2
@@ -17,6 +17,8 @@ STILL_BEFORE_RELEASE = 20e-9
 TRANSITION_STAGES = 3
 START_BLANK = 5e-9
 START_WINDOW = 200e-9
+# A started ring changes its taps at least this share of the rate it keeps later in the same run.
+START_SHARE = 0.8
 
 # The release itself kicks the tail current by about 1 % for a nanosecond, so the bias is read just before it.
 BEFORE_OPEN = 1e-9
@@ -53,7 +55,8 @@ def ring_faults(record, ring, supply):
     awake = column(record, "bias_en") > supply / 2
     taps = [column(record, f"t{ring}{stage}") > supply / 2 for stage in range(STAGES)]
     top = column(record, f"r{ring}")
-    halves = [(column(record, f"p{ring}{stage}"), column(record, f"n{ring}{stage}")) for stage in range(STAGES)]
+    halves = [(column(record, f"xchan_{ring}.p{stage}"), column(record, f"xchan_{ring}.n{stage}"))
+              for stage in range(STAGES)]
     reasons = []
 
     held = ~run & awake
@@ -61,24 +64,36 @@ def ring_faults(record, ring, supply):
         worst = max(_changes(tap[begin:end]) for tap in taps)
         if worst > HELD_CHANGES_ALLOWED:
             reasons.append(f"a tap changed {worst} times while held from {time[begin] * 1e9:.0f} ns")
+        if end == len(time):
+            continue
         late = begin + numpy.searchsorted(time[begin:end], time[end - 1] - STILL_BEFORE_RELEASE)
         if max(_changes(tap[late:end]) for tap in taps):
             reasons.append(f"a tap still moved within {STILL_BEFORE_RELEASE * 1e9:.0f} ns of the release at {time[end - 1] * 1e9:.0f} ns")
 
-    releases = numpy.flatnonzero(run[1:] & ~run[:-1]) + 1
-    if not len(releases):
+    runs = [(begin, end) for begin, end in _intervals(run) if begin > 0]
+    if not runs:
         raise RecordError(f"ring {ring} was never released")
-    for release in releases:
-        inside = (time > time[release] + START_BLANK) & (time < time[release] + START_WINDOW)
-        if not inside.any():
-            raise RecordError(f"the record ends within {START_WINDOW * 1e9:.0f} ns of a release")
-        if sum(_changes(tap[inside]) for tap in taps) < STAGES:
-            reasons.append(f"latched after the release at {time[release] * 1e9:.0f} ns")
+    for release, stop in runs:
+        released = time[release]
+        inside = (time > released + START_BLANK) & (time < released + START_WINDOW)
+        later = (time >= released + START_WINDOW) & (time < time[stop - 1])
+        if time[stop - 1] - released < 2 * START_WINDOW:
+            raise RecordError(f"the run from {released * 1e9:.0f} ns is too short to measure the ring's frequency")
+        later_span = time[later][-1] - time[later][0]
+        rate = sum(_changes(tap[later]) for tap in taps) / later_span
+        if rate * later_span < 2 * STAGES:
+            reasons.append(f"not running {START_WINDOW * 1e9:.0f} ns after the release at {released * 1e9:.0f} ns")
+            continue
+        started = sum(_changes(tap[inside]) for tap in taps)
+        expected = rate * (START_WINDOW - START_BLANK)
+        if started < START_SHARE * expected:
+            reasons.append(f"{started} tap changes after the release at {released * 1e9:.0f} ns, "
+                           f"where its frequency predicts {expected:.0f}")
             continue
         middle = top[inside] / 2
         same = sum(((p[inside] > middle) == (n[inside] > middle)).astype(int) for p, n in halves)
         if same.max() > TRANSITION_STAGES:
-            reasons.append(f"{int(same.max())} stages in common mode after the release at {time[release] * 1e9:.0f} ns")
+            reasons.append(f"{int(same.max())} stages in common mode after the release at {released * 1e9:.0f} ns")
     return reasons
 
 

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 import synthetic
-from measure import codes, conversion, linearity, records, wake
+from measure import codes, conversion, linearity, phase, records, wake
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 SUPPLY = synthetic.SUPPLY
@@ -67,22 +67,93 @@ def test_too_few_codes_fail():
         conversion.figures(found)
 
 
+# phase behind each code
+
+def test_ring_phases_at_the_last_sample_edge():
+    rings = phase.ring_phases(synthetic.window_record((24.3e6, 19.1e6)), SUPPLY)
+    assert rings == [(pytest.approx(synthetic.window_phase(24.3e6), abs=1e-3),
+                      pytest.approx(synthetic.window_phase(19.1e6), abs=1e-3))]
+
+
+def test_swapped_rings_swap_the_phases():
+    (faster, slower), = phase.ring_phases(synthetic.window_record((24.3e6, 19.1e6)), SUPPLY)
+    (slower_again, faster_again), = phase.ring_phases(synthetic.window_record((19.1e6, 24.3e6)), SUPPLY)
+    assert faster - slower == pytest.approx(faster_again - slower_again, abs=1e-3)
+    assert faster - slower == pytest.approx(22 * 5.2e6 * (800e-9 - 0.3e-9), abs=1e-3)
+
+
+def test_repeat_difference_in_both_orders():
+    assert conversion.repeat_diff_lsb([-199.25, -100, 0, 100, 200, -199.75]) == pytest.approx(0.5)
+    assert conversion.repeat_diff_lsb([-199.75, -100, 0, 100, 200, -199.25]) == pytest.approx(-0.5)
+
+
+def test_repeat_difference_needs_six_windows():
+    with pytest.raises(records.RecordError):
+        conversion.repeat_diff_lsb([-199.25, -100, 0, 100, 200])
+
+
+def test_short_window_fails():
+    record = synthetic.window_record()
+    record["ring_run"][record["time"] > 895.3e-9] = 0
+    with pytest.raises(records.RecordError):
+        phase.windows(record, SUPPLY)
+
+
+def test_window_cut_by_the_end_fails():
+    record = synthetic.window_record()
+    keep = record["time"] < 700e-9
+    with pytest.raises(records.RecordError):
+        phase.windows({name: values[keep] for name, values in record.items()}, SUPPLY)
+
+
+def test_missing_tap_fails():
+    record = synthetic.window_record()
+    del record["tb7"]
+    with pytest.raises(records.RecordError):
+        phase.ring_phases(record, SUPPLY)
+
+
 # spectrum
 
 def test_tone_of_known_third_harmonic():
     record = records.read(CASES / "tone_hd3.txt")
-    assert linearity.differential_hd3(record, 1e6) == pytest.approx(-60.0, abs=0.2)
+    hd3, _ = linearity.differential_hd3(record, 1e6)
+    assert hd3 == pytest.approx(-60.0, abs=0.2)
 
 
 def test_third_harmonic_is_not_the_second():
-    record = synthetic.tone_record(second_dbc=-70.0, third_dbc=-50.0)
-    assert linearity.differential_hd3(record, 1e6) == pytest.approx(-50.0, abs=0.2)
+    hd3, _ = linearity.differential_hd3(synthetic.tone_record(second_dbc=-70.0, third_dbc=-50.0), 1e6)
+    assert hd3 == pytest.approx(-50.0, abs=0.2)
 
 
 def test_double_harmonic_reads_six_db_higher():
-    low = linearity.differential_hd3(synthetic.tone_record(third_dbc=-60.0), 1e6)
-    high = linearity.differential_hd3(synthetic.tone_record(third_dbc=-60.0 + 20 * numpy.log10(2)), 1e6)
+    low, _ = linearity.differential_hd3(synthetic.tone_record(third_dbc=-60.0), 1e6)
+    high, _ = linearity.differential_hd3(synthetic.tone_record(third_dbc=-60.0 + 20 * numpy.log10(2)), 1e6)
     assert high - low == pytest.approx(6.02, abs=0.1)
+
+
+@pytest.mark.parametrize("ring_mhz", [24.1, 26.3, 29.7])
+def test_tone_under_ring_edges_reads_its_third_harmonic(ring_mhz):
+    record = synthetic.ring_tone_record(third_dbc=-64.0, ring_mhz=ring_mhz)
+    hd3, margin = linearity.differential_hd3(record, 1e6)
+    assert hd3 == pytest.approx(-64.0, abs=1.0)
+    assert margin > 10
+
+
+def test_swapped_rings_read_the_same_third_harmonic():
+    record = synthetic.ring_tone_record(third_dbc=-64.0, ring_mhz=26.3)
+    swapped = {"time": record["time"], "ia": record["ib"], "ib": record["ia"]}
+    assert linearity.differential_hd3(swapped, 1e6)[0] == pytest.approx(-64.0, abs=1.0)
+
+
+def test_floor_margin_of_known_tones_beside_the_harmonic():
+    record = synthetic.tone_record(second_dbc=-90.0, third_dbc=-60.0)
+    phase = 2 * numpy.pi * 1e6 * record["time"]
+    for bin_index in (7, 8, 10, 11):
+        record["ia"] = record["ia"] + 2.4e-6 * 10 ** (-72 / 20) * numpy.sin(bin_index / 3 * phase + bin_index)
+    hd3, margin = linearity.differential_hd3(record, 1e6)
+    assert margin == pytest.approx(12.0, abs=0.5)
+    assert hd3 == pytest.approx(-60.0, abs=0.5)
 
 
 def test_too_few_periods_fail():
@@ -95,6 +166,21 @@ def test_partial_period_record_fails():
     keep = record["time"] < 2.7e-6
     with pytest.raises(records.RecordError):
         linearity.differential_hd3({name: values[keep] for name, values in record.items()}, 1e6)
+
+
+def test_record_without_a_ring_current_fails():
+    record = synthetic.tone_record()
+    del record["ib"]
+    with pytest.raises(records.RecordError):
+        linearity.differential_hd3(record, 1e6)
+
+
+def test_record_with_time_going_back_fails():
+    record = synthetic.tone_record()
+    record["time"] = record["time"].copy()
+    record["time"][100] = record["time"][98]
+    with pytest.raises(records.RecordError):
+        linearity.differential_hd3(record, 1e6)
 
 
 # wake-up
@@ -120,11 +206,48 @@ def test_clean_rings_have_no_fault():
     assert wake.ring_faults(record, "b", SUPPLY) == []
 
 
-@pytest.mark.parametrize("fault", ["toggles_held", "late_settle", "latched", "common_mode"])
+@pytest.mark.parametrize("fault", ["toggles_held", "late_settle", "latched", "common_mode", "one_lap"])
 def test_each_ring_fault_is_found_on_its_ring_only(fault):
     record = synthetic.wake_record(fault)
     assert wake.ring_faults(record, "a", SUPPLY) != []
     assert wake.ring_faults(record, "b", SUPPLY) == []
+
+
+def test_ring_that_runs_one_lap_and_stalls_is_not_started():
+    reasons = wake.ring_faults(synthetic.wake_record("one_lap"), "a", SUPPLY)
+    assert len(reasons) == 1 and "not running" in reasons[0]
+
+
+def test_slow_start_is_judged_against_the_later_rate():
+    record = synthetic.wake_record()
+    time = record["time"]
+    slow = (time > 300e-9) & (time < 500e-9)
+    for stage in range(synthetic.STAGES):
+        tap = record[f"ta{stage}"]
+        record[f"ta{stage}"] = numpy.where(slow, tap[numpy.searchsorted(time, 300e-9 + (time - 300e-9) * 0.5)], tap)
+    reasons = wake.ring_faults(record, "a", SUPPLY)
+    assert len(reasons) == 1 and "predicts" in reasons[0]
+
+
+def test_run_too_short_to_measure_fails():
+    record = synthetic.wake_record()
+    keep = record["time"] < 650e-9
+    with pytest.raises(records.RecordError):
+        wake.ring_faults({name: values[keep] for name, values in record.items()}, "a", SUPPLY)
+
+
+def test_macro_instance_is_dropped_from_column_names(tmp_path):
+    path = tmp_path / "names.txt"
+    path.write_text("time v(xdut.xchan_a.p0) v(xdut.xchan_b.p0) v(xdut.ra) itail\n0 1 2 3 4\n1 1 2 3 4\n2 1 2 3 4\n")
+    record = records.read(path)
+    assert sorted(record) == ["itail", "ra", "time", "xchan_a.p0", "xchan_b.p0"]
+
+
+def test_hold_cut_by_the_end_of_the_record_is_no_release():
+    record = synthetic.wake_record()
+    last = record["time"] > record["time"][-1] - 10e-9
+    record["ta0"] = numpy.where(last, synthetic.SUPPLY - record["ta0"], record["ta0"])
+    assert wake.ring_faults(record, "a", SUPPLY) == []
 
 
 def test_one_late_step_is_the_only_reason():

@@ -1,0 +1,37 @@
+Biltick ring pair mismatch: two ring channels at one equal current from ideal sources
+* A design aid for mismatch runs. Each ring carries its tap buffers and loads, and only the rings
+* and their buffers draw mismatch, so the difference is the rings' own.
+.param vdd=1.8 avdd=3.3 iring=8.5u
+.param release=100n
+.include ../cells/ring_channel.spice
+.include ../cells/ring.spice
+
+* supplies and two equal ring currents
+vavdd avdd 0 {avdd}
+vvdd vdd 0 {vdd}
+iring_a avdd top_a {iring}
+iring_b avdd top_b {iring}
+
+* hold, then release both together
+vrun run 0 pwl(0 0 {release} 0 {release+200p} {vdd})
+vhold hold 0 pwl(0 {vdd} {release} {vdd} {release+200p} 0)
+ven en 0 {vdd}
+
+xchan_a top_a 0 vdd en run hold ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ring_channel
+xchan_b top_b 0 vdd en run hold tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 ring_channel
+
+.control
+set num_threads=1
+save v(ta0) v(tb0)
+tran 0.1n 1.2u
+
+* twelve periods of each ring after the start has settled
+meas tran period_a trig v(ta0) val=0.9 rise=1 td=600n targ v(ta0) val=0.9 rise=13 td=600n
+meas tran period_b trig v(tb0) val=0.9 rise=1 td=600n targ v(tb0) val=0.9 rise=13 td=600n
+let freq_a_mhz = 12/period_a*1e-6
+let freq_b_mhz = 12/period_b*1e-6
+let diff_mhz = freq_a_mhz - freq_b_mhz
+let diff_codes = 17.6*diff_mhz
+print freq_a_mhz freq_b_mhz diff_mhz diff_codes
+.endc
+.end

@@ -1,0 +1,104 @@
+Mismatch records
+================
+
+The mismatch records are run outside CI by ``make mismatch``, from the configuration sweeps/mismatch.toml.
+It includes the sign-off configuration and adds rows with fixed-seed mismatch samples at tt.
+The samples draw device mismatch only (the kit's mismatch models), at the typical process, 1.8 V, 3.3 V and 27 C.
+
+Ring pair
+---------
+
+The testbench benches/ring_pair_mismatch.sp contains two ring_channel instances, each ring with its 11 tap buffers, the ring node loads and the tap output loads.
+Both ring tops are fed 8.5 uA, the ring current at zero input, from two ideal current sources, so the difference is the rings' and buffers' own.
+The rings are held for 100 ns and released together, and each frequency is taken from 12 periods of tap0 that start 500 ns after release.
+The code difference is 17.6 codes per MHz, the gain of one 0.8 us window.
+
+The figures come from ``signoff sim sweeps/mismatch.toml ring_pair_mismatch --corner tt -j 1``, run on 2026-12-22 over 20 samples (889 s of CPU time, about 44 s a sample).
+
+.. list-table:: Ring pair at 8.5 uA, 20 mismatch samples, tt
+   :header-rows: 1
+
+   * - Figure
+     - Range over samples
+     - Sigma
+   * - Frequency of ring A (MHz)
+     - 20.54 to 20.82
+     - 0.074
+   * - Frequency of ring B (MHz)
+     - 20.55 to 20.81
+     - 0.068
+   * - Difference A - B (MHz)
+     - -0.188 to +0.185
+     - 0.101
+   * - Difference A - B (codes)
+     - -3.31 to +3.26
+     - 1.77
+
+The row ring_pair_difference holds the sigma to 2.3 codes, which is the specification's 3 mV offset sigma of the V/I converter at the typical gain of about 0.79 codes/mV (a span of 315 codes over 400 mV, from the ring gain record), rounded down.
+It is met at 1.77 codes.
+The ring difference adds to the converter's offset as a code offset at zero input, about 2.25 mV referred to the input.
+With the converter's 2.31 mV the two add to about 3.2 mV in quadrature.
+The specification's offset row states the V/I converter alone, so the sum is recorded here and not judged.
+
+V/I linearity
+-------------
+
+The configuration holds vi_linearity over 10 samples (row vi_hd3_mismatch, every sample at most -54 dBc).
+Five of them were run, on 2026-12-22, as ``signoff sim sweeps/mismatch.toml vi_linearity --corner tt --samples 5 -j 1`` with the vi_linearity testbench of 04:39 UTC (1681 s of CPU time for the nominal run and five samples).
+
+.. list-table:: V/I third harmonic at tt, 400 mVpp at 1 MHz
+   :header-rows: 1
+
+   * - Run
+     - HD3 (dBc)
+   * - no mismatch
+     - -65.21
+   * - samples 1 to 5
+     - -67.36, -67.12, -65.56, -64.59, -67.72
+
+The worst sample reads -64.59 dBc and the sigma over the five is 1.34 dB.
+Every sample keeps more than 10 dB under the specification's -54 dBc.
+The other five samples were not run.
+
+Wake-up
+-------
+
+The configuration holds the wake testbench over 5 samples (rows wake_time_mismatch and ring_start_mismatch), run as ``signoff sim sweeps/mismatch.toml wake --corner tt -j 1`` on 2026-12-22 with the wake testbench of 04:00 and its measure of 04:37 UTC.
+The nominal run and the five samples took 2297 s of CPU time.
+
+.. list-table:: Wake-up at tt
+   :header-rows: 1
+
+   * - Run
+     - Wake-up (us)
+     - Rings starting wrongly
+     - Tail current error at window open (%)
+   * - no mismatch
+     - 1.2
+     - 0
+     - 0.11
+   * - sample 1
+     - 1.2
+     - 0
+     - 2.96
+   * - sample 2
+     - 1.2
+     - 0
+     - 1.66
+   * - sample 3
+     - 1.2
+     - 0
+     - 0.94
+   * - sample 4
+     - 1.2
+     - 0
+     - 1.73
+   * - sample 5
+     - 1.2
+     - 0
+     - 4.54
+
+Every sample wakes in 1.2 us with both rings starting differentially.
+The tail current error at window open, however, grows from 0.11 % to between 0.9 and 4.5 % under mismatch, against the 0.5 % that the project row tail_error asks at the corners without mismatch.
+The boost units converge on their own mismatched level, not on that of the 2 uA diode, and the diode alone cannot remove the difference in the 60 ns before the window opens.
+The failure note on the wake boost under mismatch gives the cause.

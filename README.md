@@ -65,14 +65,18 @@ The model agreement, the logic testbench and reset test, and the flow's slack an
 
 ## Building and checking
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every figure against the locked limits in `signoff/biltick.limits.toml`, which the project keeps as an unchanged copy. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator, Magic, Netgen and KLayout, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every figure against the locked limits in `signoff/biltick.limits.toml`, which the project keeps as an unchanged copy. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the logic's d_cosim library and runs the whole circuit through the five-level conversion at the typical corner, printing the codes |
-| `make test` | Runs the measurement tests with pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | Runs the measurement tests with pytest, draws the core, then runs `signoff run` on every configuration in `signoff/` (the whole macro in `signoff/biltick.toml`, the drawn core's DRC, LVS and extraction in `signoff/vi_core.toml`), then prints `signoff/pending` |
 | `make conversion CORNER=ss_cold` | The whole-circuit conversion at one corner |
+| `make layout` | Draws the V/I core with Magic into `build/layout/vi_core.gds` |
+| `make layout_png` | Redraws the layout plot `doc/vi_core_layout.png` (needs `PYTHON_EXE` with the klayout module) |
 | `make ring_gain` | The ring gain record at the three corners (outside CI) |
+| `make crossings` | Each block's shortest testbench at the crossings of the specification's ranges (outside CI), recorded in `doc/crossings.rst` |
+| `make mismatch` | Ring pair, V/I linearity and wake-up over fixed-seed mismatch samples at tt (outside CI), recorded in `doc/mismatch.rst` |
 
 `.ci/run` installs what the checks use and calls `make test`.
 
@@ -80,12 +84,15 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block: vi_core, ring_stage, ring, tap_buffer, level_shifter, bias, and the top biltick_analog |
+| `cells/` | One SPICE subcircuit a block: vi_core, ring_stage, ring, tap_buffer, ring_channel (a ring with its tap buffers), level_shifter, bias, and the top biltick_analog |
+| `layout/` | The Magic script that draws vi_core from the kit's device generators, and its make rules |
+| `sweeps/` | Configurations outside sign-off: the crossings of the specification's ranges and the mismatch records |
 | `rtl/` | biltick_ctrl and its submodules in SystemVerilog, the d_cosim wrapper and its make rules |
 | `benches/` | ngspice testbenches, one a figure group |
 | `measure/` | Python measurements that the testbenches' post scripts run, with tests in `tests/` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, ring gain record and design failure notes |
+| `doc/` | Design review, drawn core, ring gain, crossings and mismatch records, and design failure notes |
+| `tests/faults/` | Planted faults, each a patch that the sign-off run applies to a copy |
 
 ## Open items
 
