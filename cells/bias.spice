@@ -10,9 +10,9 @@ XMNR0 nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29
 XMNR1 nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gate charge of the kick capacitor lifts nref near its level when en rises,
 * because the 2 uA pin current alone takes about 70 ns to charge the mirror gates
-* sized to overshoot nref by about 75 mV at ss_cold, because a kick that falls short there
-* delays the tail boost by some 40 ns and leaves the tail 1.2 % low when the first window opens
-XMKR nref en nref vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* sized for the drawn core's tail line: a kick that falls short at ss_cold delays the tail boost
+* and leaves the tail low when the first window opens, and a larger one overshoots at ff_hot
+XMKR nref en nref vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNRD nref en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vtail diode, 2 uA into 4 tail units

@@ -114,3 +114,35 @@ dilute the kick, so the line started later. A larger kick capacitor starts the
 boost earlier at every corner. At 12/5 um it lifts nref to 1.12 V at ss_cold
 (75 mV above its level) for about 20 ns, and that overshoot is gone long before
 the window opens. The kick capacitor is now 12/5 um.
+
+Drawn core
+----------
+
+The whole sign-off run with the extracted core (``bash .ci/run`` in a clean clone, 2026-12-22) read a tail error of 0.574 % at ss_cold with the 12/5 um kick capacitor, 0.184 % at ff_hot and 0.089 % at tt. The drawn core adds 211 fF of wiring to vtail, which the schematic did not carry. The wake testbench was then run with the extracted core and two larger kick capacitors, with ``signoff sim signoff/biltick.toml wake`` on copies of the project, one thread a run, on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kick capacitor
+     - Corner
+     - Tail error at window open
+     - CPU time (s)
+   * - 16/5 um
+     - ss_cold
+     - 0.198 %
+     - 612
+   * - 16/5 um
+     - ff_hot
+     - 0.303 %
+     - 717
+   * - 20/5 um
+     - ss_cold
+     - 0.122 %
+     - 618
+   * - 20/5 um
+     - ff_hot
+     - 0.506 %
+     - 721
+
+A larger kick lowers the error at ss_cold and raises it at ff_hot, where nref overshoots further. The kick capacitor is now 16/5 um, which leaves both ends within 0.5 % with the most room at the worse one. Wake time stayed 1.2 us and no ring start fault was counted in any of these runs.
+

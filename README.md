@@ -63,6 +63,12 @@ All figures below are from the schematic (the transistor netlists of every block
 
 The model agreement, the logic testbench and reset test, and the flow's slack and routing rows have no testbench yet.
 
+## Drawn core
+
+The V/I core, with its tails, unit resistors, sinks and headers, is drawn in Magic by `layout/vi_core.tcl` from the kit's device generators, 132.5 um by 78.7 um. Each pair device is split into two halves in wells of their own, tied to its source, and the eight wells share one centroid. R1 and R2 units are interleaved in one array with dummies at its ends, and the tail units sit in one array with dummies. `signoff/vi_core.toml` holds the core to zero DRC errors in the kit's KLayout deck and in Magic's rules, to an LVS match, and to a systematic offset within 0.5 mV at every corner on its extraction. Every testbench of the macro simulates that extraction (parasitic capacitance only), with the rest of the circuit as transistor schematics. The drawn core is described in its own page (Drawn V/I core, in doc/).
+
+![vi_core layout](doc/vi_core_layout.png)
+
 ## Building and checking
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator, Magic, Netgen and KLayout, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every figure against the locked limits in `signoff/biltick.limits.toml`, which the project keeps as an unchanged copy. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
@@ -98,7 +104,6 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 
 Every item below stands in `signoff/pending`, which `make test` prints, so the verdict of a whole run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-- At ss_cold the tail current is 1.2 % from its settled value when the first window opens, against the 0.5 % that the design review set for it. The wake-up itself (1.2 us at every corner) is within its limit.
-- At ff_hot the repeated -FS conversion reads one code away from the first (-199 against -200), where the project asks for none. The level lies on a code boundary, and the cause of the sub-code difference has not been analysed.
-- The third harmonic is judged on the schematic. The specification states it for the extracted core, which is not drawn yet.
-- Not built yet: the real-number model and its agreement with the transistors, the logic's own testbench and Icarus reset test, the OpenROAD flow of the logic, the drawn core with its DRC, LVS and extraction, the four planted faults, the datasheet, and the runs at the crossings of the specification's ranges.
+- Not built yet: the real-number model and its agreement with the transistors, the logic's own testbench and Icarus reset test, the OpenROAD flow of the logic, the planted circuit fault that moves a figure of the model, the planted logic fault, and the datasheet.
+- Over five mismatch samples of the wake testbench at tt, the tail current is 0.94 to 4.54 % from its settled value when the first window opens (0.09 % without mismatch), because the boost diode units settle on their own mismatched level. The wake-up time and the ring start hold in every sample (Mismatch record).
+- The stretch third harmonic at tt (-66 dBc) is missed by 0.7 dB on the extracted core. The static third order of the converter is at its null for the present ratios, and none of p, q and x brings the loaded converter to -66 dBc.
