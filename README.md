@@ -104,6 +104,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 
 Every item below stands in `signoff/pending`, which `make test` prints, so the verdict of a whole run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
+- The spectral floor beside the third harmonic is 9.96 dB under it at tt, against the 10 dB that the project holds it to. The floor is the residue of the ring edges and the decay of the bias lines, and it moved by several dB between records of the same circuit, so each third-harmonic figure is uncertain by about 2 dB (Spectral floor beside the third harmonic, in the design failure notes).
 - Not built yet: the real-number model and its agreement with the transistors, the logic's own testbench and Icarus reset test, the OpenROAD flow of the logic, the planted circuit fault that moves a figure of the model, the planted logic fault, and the datasheet.
 - Over five mismatch samples of the wake testbench at tt, the tail current is 0.94 to 4.54 % from its settled value when the first window opens (0.09 % without mismatch), because the boost diode units settle on their own mismatched level. The wake-up time and the ring start hold in every sample (Mismatch record).
 - The stretch third harmonic at tt (-66 dBc) is missed by 0.7 dB on the extracted core. The static third order of the converter is at its null for the present ratios, and none of p, q and x brings the loaded converter to -66 dBc.
