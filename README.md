@@ -39,29 +39,38 @@ A single conversion starts from held rings. ring_run rises on the edge that take
 
 ## Results
 
-All figures below are from the schematic (the transistor netlists of every block, with estimated wire loads), from the whole sign-off run `signoff run signoff/biltick.toml` of commit 4780658, made by `.ci/run` in a clean clone on 2026-12-22 (31.5 minutes on 8 cores, verdict SIGNOFF OPEN). Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C).
+All figures below are from the whole sign-off run of commit 4da48c3, made by `.ci/run` in a clean clone on 2026-12-22 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, 26.6 minutes and 159 CPU-minutes on 8 cores, verdicts SIGNOFF OPEN and SIGNOFF PASS). In every testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C).
 
-| Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Smallest step between adjacent levels of five (codes) | at least 60 | 90 | 86 | 99 | met |
-| Span from -FS to +FS (codes) | at least 256 | 360 | 346 | 399 | met |
-| Endpoint INL (LSB) | at most 2 | 0 | 0.5 | 0.75 | met |
-| Active power, both rails, logic excluded (uW) | at most 280 | 135 | | | met |
-| V/I third harmonic, 400 mVpp at 1 MHz (dBc) | at most -54, stretch -66 | -61.7 | -68.8 | -59.3 | met, stretch missed at tt and ff_hot; schematic, not the extracted core |
-| V/I offset sigma, 50 mismatch samples (mV) | at most 3 | 2.31 | | | met |
-| Power-down current, both rails and the iref pin (nA) | at most 300, stretch 100 | | | 7.3 | met |
-| Wake-up to a code within 2 LSB of settled (us) | at most 1.5 | 1.2 | 1.2 | 1.2 | met |
-| Rings starting latched or in common mode | 0 | 0 | 0 | 0 | met |
-| Highest ring frequency at full scale (MHz) | below 50 | 29.1 | 27.8 | 29.2 | met |
-| Repeated single conversion (codes) | 0 | 0 | 0 | 1 | missed at ff_hot |
-| Tail and cascode headroom at +FS (V) | at least 0.75 | 1.45 | 1.06 | 1.89 | met |
-| Tail current error before the first window (%) | at most 0.5 | 0.09 | 1.20 | 0.008 | missed at ss_cold |
-| Requests of the wake sequence without a code | 0 | 0 | 0 | 0 | met |
-| Largest voltage on a 1.8 V device, waking and converting (V) | at most 1.98 | 1.80 | 1.71 | 1.89 | met |
-| Largest voltage on a 1.8 V device, entering sleep and asleep (V) | at most 1.98 | | | 1.89 | met |
-| Header replica feed headroom at +FS (V) | at least 0.2 | 1.08 | 0.50 | 1.82 | met |
+| Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Codes at -FS, -FS/2, 0, +FS/2, +FS, then -FS | | -158 -79 0 79 158 -158 | -150 -75 0 75 150 -150 | -176 -87 0 87 176 -176 | extracted core | |
+| Smallest step between adjacent levels of five (codes) | at least 60 | 79 | 75 | 87 | extracted core | met |
+| Span from -FS to +FS (codes) | at least 256 | 316 | 300 | 352 | extracted core | met |
+| Endpoint INL (LSB) | at most 2 | 0 | 0 | 1 | extracted core | met |
+| Active power, both rails, logic excluded (uW) | at most 280 | 130.8 | | | extracted core | met |
+| V/I third harmonic, 400 mVpp at 1 MHz (dBc) | at most -54, stretch -66 | -65.0 | -68.8 | -57.8 | extracted core | met, stretch missed at tt |
+| Spectral floor under the third harmonic (dB) | at least 10 | 9.96 | 12.5 | 19.5 | extracted core | missed at tt |
+| V/I offset sigma, 50 mismatch samples (mV) | at most 3 | 2.38 | | | extracted core | met |
+| Systematic offset of the core alone, no mismatch (mV) | within 0.5 | -1.7e-8 | 1.3e-7 | -2.4e-8 | extracted core | met |
+| Power-down current, both rails and the iref pin (nA) | at most 300, stretch 100 | 5.0 | 5.1 | 9.1 | extracted core | met |
+| Wake-up to a code within 2 LSB of settled (us) | at most 1.5 | 1.2 | 1.2 | 1.2 | extracted core | met |
+| Rings starting latched or in common mode | 0 | 0 | 0 | 0 | extracted core | met |
+| Tail current error when the first window opens (%) | at most 0.5 | 0.17 | 0.20 | 0.30 | extracted core | met |
+| Requests of the wake sequence without a code | 0 | 0 | 0 | 0 | extracted core | met |
+| Highest ring frequency at full scale (MHz) | below 50 | 25.2 | 24.0 | 25.4 | extracted core | met |
+| Repeated single conversion (codes) | 0 | 0 | 0 | 0 | extracted core | met |
+| Repeated single conversion, phase (LSB) | at most 0.05 | 0.0026 | 0.0014 | 0.0014 | extracted core | met |
+| Tail and cascode headroom at +FS (V) | at least 0.75 | 1.45 | 1.06 | 1.89 | extracted core | met |
+| Header replica feed headroom at +FS (V) | at least 0.2 | 1.03 | 0.44 | 1.77 | extracted core | met |
+| Header replica top over the faster ring's top at full scale (V) | at least 0.08 | 0.30 | 0.40 | 0.13 | extracted core | met |
+| Largest voltage on a 1.8 V device, waking and converting (V) | at most 1.98 | 1.80 | 1.71 | 1.89 | extracted core | met |
+| Largest ring or replica top, waking and converting (V) | at most 1.98 | 1.26 | 1.43 | 1.08 | extracted core | met |
+| Largest voltage on a 1.8 V device, entering sleep and asleep (V) | at most 1.98 | 1.80 | 1.71 | 1.89 | extracted core | met |
+| Largest ring or replica top, entering sleep and asleep (V) | at most 1.98 | 1.23 | 1.40 | 0.97 | extracted core | met |
+| DRC errors of the drawn core, KLayout deck and Magic rules | 0 | 0 | | | layout | met |
+| LVS of the drawn core | match | match | | | layout | met |
 
-The model agreement, the logic testbench and reset test, and the flow's slack and routing rows have no testbench yet.
+The rings with their wire loads run at about 20.7 MHz at 8.5 uA and tt, so the code is smaller than in the first landing (316 codes of span at tt against 360). The model agreement, the logic testbench and reset test, and the flow's slack and routing rows have no testbench yet. The crossings of the specification's ranges and the mismatch records are run outside CI on the schematic and recorded in doc/ (Crossings of the specification's ranges, Mismatch records).
 
 ## Drawn core
 
@@ -107,4 +116,4 @@ Every item below stands in `signoff/pending`, which `make test` prints, so the v
 - The spectral floor beside the third harmonic is 9.96 dB under it at tt, against the 10 dB that the project holds it to. The floor is the residue of the ring edges and the decay of the bias lines, and it moved by several dB between records of the same circuit, so each third-harmonic figure is uncertain by about 2 dB (Spectral floor beside the third harmonic, in the design failure notes).
 - Not built yet: the real-number model and its agreement with the transistors, the logic's own testbench and Icarus reset test, the OpenROAD flow of the logic, the planted circuit fault that moves a figure of the model, the planted logic fault, and the datasheet.
 - Over five mismatch samples of the wake testbench at tt, the tail current is 0.94 to 4.54 % from its settled value when the first window opens (0.09 % without mismatch), because the boost diode units settle on their own mismatched level. The wake-up time and the ring start hold in every sample (Mismatch record).
-- The stretch third harmonic at tt (-66 dBc) is missed by 0.7 dB on the extracted core. The static third order of the converter is at its null for the present ratios, and none of p, q and x brings the loaded converter to -66 dBc.
+- The stretch third harmonic at tt (-66 dBc) is missed by 1.0 dB on the extracted core (-65.04 dBc). The static third order of the converter is at its null for the present ratios, and none of p, q and x brings the loaded converter to -66 dBc.
