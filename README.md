@@ -39,7 +39,7 @@ A single conversion starts from held rings. ring_run rises on the edge that take
 
 ## Results
 
-All figures below are from the whole sign-off run of commit 4da48c3, made by `.ci/run` in a clean clone on 2026-12-22 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, 26.6 minutes and 159 CPU-minutes on 8 cores, verdicts SIGNOFF OPEN and SIGNOFF PASS). In every testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C).
+All figures below are from the whole sign-off run of commit d967fbe, made by `.ci/run` in a clean clone on 2026-12-22 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, 20.5 minutes and 114 CPU-minutes on 8 cores, verdicts SIGNOFF OPEN and SIGNOFF PASS). In every testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ All figures below are from the whole sign-off run of commit 4da48c3, made by `.c
 | V/I third harmonic, 400 mVpp at 1 MHz (dBc) | at most -54, stretch -66 | -65.0 | -68.8 | -57.8 | extracted core | met, stretch missed at tt |
 | Spectral floor under the third harmonic (dB) | at least 10 | 9.96 | 12.5 | 19.5 | extracted core | missed at tt |
 | V/I offset sigma, 50 mismatch samples (mV) | at most 3 | 2.38 | | | extracted core | met |
-| Systematic offset of the core alone, no mismatch (mV) | within 0.5 | -1.7e-8 | 1.3e-7 | -2.4e-8 | extracted core | met |
+| Systematic offset of the core alone, no mismatch (mV) | within 0.5 | 4.5e-8 | -4.6e-10 | -2.9e-9 | extracted core | met |
 | Power-down current, both rails and the iref pin (nA) | at most 300, stretch 100 | 5.0 | 5.1 | 9.1 | extracted core | met |
 | Wake-up to a code within 2 LSB of settled (us) | at most 1.5 | 1.2 | 1.2 | 1.2 | extracted core | met |
 | Rings starting latched or in common mode | 0 | 0 | 0 | 0 | extracted core | met |
