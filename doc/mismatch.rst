@@ -44,21 +44,53 @@ V/I linearity
 -------------
 
 The configuration holds vi_linearity over 10 samples (row vi_hd3_mismatch, every sample at most -54 dBc).
-Five of them were run, on 2026-12-22, as ``signoff sim sweeps/mismatch.toml vi_linearity --corner tt --samples 5 -j 1`` with the vi_linearity testbench of 04:39 UTC (1681 s of CPU time for the nominal run and five samples).
+All ten were run on 2026-12-22 as ``signoff sim sweeps/mismatch.toml vi_linearity --corner tt -j 3`` with the testbench and configuration of commit 75a0a74 (extracted core, five periods of the tone), 206 minutes of CPU time for the nominal run and the ten samples.
 
-.. list-table:: V/I third harmonic at tt, 400 mVpp at 1 MHz
+.. list-table:: V/I third harmonic at tt, 400 mVpp at 1 MHz, extracted core
    :header-rows: 1
 
    * - Run
      - HD3 (dBc)
+     - Floor margin (dB)
    * - no mismatch
-     - -65.21
-   * - samples 1 to 5
-     - -67.36, -67.12, -65.56, -64.59, -67.72
+     - -65.11
+     - 13.34
+   * - sample 1
+     - -66.08
+     - 8.11
+   * - sample 2
+     - -72.14
+     - 6.99
+   * - sample 3
+     - -67.83
+     - 7.80
+   * - sample 4
+     - -64.66
+     - 6.80
+   * - sample 5
+     - -62.96
+     - 14.19
+   * - sample 6
+     - -62.92
+     - 15.23
+   * - sample 7
+     - -68.34
+     - 5.65
+   * - sample 8
+     - -66.36
+     - 13.15
+   * - sample 9
+     - -62.73
+     - 15.13
+   * - sample 10
+     - -67.12
+     - 12.61
 
-The worst sample reads -64.59 dBc and the sigma over the five is 1.34 dB.
-Every sample keeps more than 10 dB under the specification's -54 dBc.
-The other five samples were not run.
+The worst sample reads -62.73 dBc, 8.7 dB under the specification's -54 dBc, and the sigma over the ten is 2.96 dB.
+The floor margin stands under the 10 dB of the project row floor_margin in five samples (1, 2, 3, 4 and 7, with harmonics of -64.66 to -72.14 dBc). The floor itself, the harmonic less the margin, lies between -71.5 and -79.7 dBc in the ten samples, so in those five the harmonic stands within 10 dB of it and their HD3 figures are uncertain by a few dB.
+The row floor_margin is held at the corners without mismatch, and no row judges the floor of a mismatch sample; the finding stands in the pending list.
+
+An earlier run of five samples on the schematic core with a four-period record (testbench of 04:39 UTC, 1681 s of CPU time) read -67.36, -67.12, -65.56, -64.59 and -67.72 dBc.
 
 Wake-up
 -------

@@ -39,7 +39,7 @@ A single conversion starts from held rings. ring_run rises on the edge that take
 
 ## Results
 
-All figures below are from the whole sign-off run of commit d967fbe, made by `.ci/run` in a clean clone on 2026-12-22 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, 20.5 minutes and 114 CPU-minutes on 8 cores, verdicts SIGNOFF OPEN and SIGNOFF PASS). In every testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C).
+All figures below are from the whole sign-off run of commit 75a0a74, made by `.ci/run` in a clean clone on 2026-12-22 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, 61 minutes and 312 CPU-minutes on 8 cores of a machine that also ran a mismatch record on three of them, verdicts SIGNOFF OPEN and SIGNOFF PASS). In every testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -48,8 +48,8 @@ All figures below are from the whole sign-off run of commit d967fbe, made by `.c
 | Span from -FS to +FS (codes) | at least 256 | 316 | 300 | 352 | extracted core | met |
 | Endpoint INL (LSB) | at most 2 | 0 | 0 | 1 | extracted core | met |
 | Active power, both rails, logic excluded (uW) | at most 280 | 130.8 | | | extracted core | met |
-| V/I third harmonic, 400 mVpp at 1 MHz (dBc) | at most -54, stretch -66 | -65.0 | -68.8 | -57.8 | extracted core | met, stretch missed at tt |
-| Spectral floor under the third harmonic (dB) | at least 10 | 9.96 | 12.5 | 19.5 | extracted core | missed at tt |
+| V/I third harmonic, 400 mVpp at 1 MHz (dBc) | at most -54, stretch -66 | -65.1 | -68.0 | -58.1 | extracted core | met, stretch missed at tt |
+| Spectral floor under the third harmonic (dB) | at least 10 | 13.3 | 12.3 | 23.0 | extracted core | met |
 | V/I offset sigma, 50 mismatch samples (mV) | at most 3 | 2.38 | | | extracted core | met |
 | Systematic offset of the core alone, no mismatch (mV) | within 0.5 | 4.5e-8 | -4.6e-10 | -2.9e-9 | extracted core | met |
 | Power-down current, both rails and the iref pin (nA) | at most 300, stretch 100 | 5.0 | 5.1 | 9.1 | extracted core | met |
@@ -70,7 +70,7 @@ All figures below are from the whole sign-off run of commit d967fbe, made by `.c
 | DRC errors of the drawn core, KLayout deck and Magic rules | 0 | 0 | | | layout | met |
 | LVS of the drawn core | match | match | | | layout | met |
 
-The rings with their wire loads run at about 20.7 MHz at 8.5 uA and tt, so the code is smaller than in the first landing (316 codes of span at tt against 360). The model agreement, the logic testbench and reset test, and the flow's slack and routing rows have no testbench yet. The crossings of the specification's ranges and the mismatch records are run outside CI on the schematic and recorded in doc/ (Crossings of the specification's ranges, Mismatch records).
+The rings with their wire loads run at about 20.7 MHz at 8.5 uA and tt, so the code is smaller than in the first landing (316 codes of span at tt against 360). The model agreement, the logic testbench and reset test, and the flow's slack and routing rows have no testbench yet. The crossings of the specification's ranges and the mismatch records are run outside CI and recorded in doc/ (Crossings of the specification's ranges, Mismatch records): the crossings, the ring pair and the wake-up records on the schematic core, the linearity record over ten samples on the extracted core.
 
 ## Drawn core
 
@@ -113,7 +113,8 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 
 Every item below stands in `signoff/pending`, which `make test` prints, so the verdict of a whole run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-- The spectral floor beside the third harmonic is 9.96 dB under it at tt, against the 10 dB that the project holds it to. The floor is the residue of the ring edges and the decay of the bias lines, and it moved by several dB between records of the same circuit, so each third-harmonic figure is uncertain by about 2 dB (Spectral floor beside the third harmonic, in the design failure notes).
 - Not built yet: the real-number model and its agreement with the transistors, the logic's own testbench and Icarus reset test, the OpenROAD flow of the logic, the planted circuit fault that moves a figure of the model, the planted logic fault, and the datasheet.
 - Over five mismatch samples of the wake testbench at tt, the tail current is 0.94 to 4.54 % from its settled value when the first window opens (0.09 % without mismatch), because the boost diode units settle on their own mismatched level. The wake-up time and the ring start hold in every sample (Mismatch record).
-- The stretch third harmonic at tt (-66 dBc) is missed by 1.0 dB on the extracted core (-65.04 dBc). The static third order of the converter is at its null for the present ratios, and none of p, q and x brings the loaded converter to -66 dBc.
+- The stretch third harmonic at tt (-66 dBc) is missed by 0.9 dB on the extracted core (-65.11 dBc). The static third order of the converter is at its null for the present ratios, and none of p, q and x brings the loaded converter to -66 dBc.
+- Over ten mismatch samples of the linearity testbench at tt, the third harmonic reads -62.73 to -72.14 dBc, but in five samples the spectral floor stands less than 10 dB under it, so those figures are uncertain by a few dB (Mismatch records).
+- The whole run used 312 CPU-minutes on the machine of its run, against the 150 that the project holds it to; at that rate it would need about 156 minutes of two cores, more than the 120 minutes that CI may take.
