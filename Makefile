@@ -12,6 +12,8 @@ all: conversion
 include rtl/rtl.mk
 include layout/layout.mk
 include sweeps/sweeps.mk
+include model/model.mk
+include flow/flow.mk
 
 logic: build/biltick_cosim.so
 

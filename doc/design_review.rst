@@ -19,7 +19,7 @@ First reading
      - At tt and +FS the PMOS on inp carries less current. With ia on M1 and M4 the ring on ia slowed, so the five levels read about +229 down to -229 and every signed step was negative.
      - Serious
      - ia carries M2 (inn) and M3 (inp), so a positive input speeds ring A and gives a positive code.
-     - Rows function_typical, function_corners and span, which count signed steps.
+     - Rows function_typical, function_corners and span, which count signed steps, and the sign case of the logic testbench (row logic_bench), which checks the sign of each code against the model's phase.
    * - R2
      - Holding n0 alone stops only one half of the ring. The full-strength forward inverter at p0 overrides the one-third latch, so the other half runs on while held and the ring starts from a random mix.
      - Serious
@@ -44,7 +44,7 @@ First reading
      - Rings simulated without their tap buffers run 5 to 14 % fast, and a model fitted to them reads 11 to 32 codes high at tt full scale.
      - Serious
      - Every testbench with rings carries the 22 tap buffers and an estimated flip-flop and wire load on each tap output.
-     - biltick_analog, which every ring testbench instantiates.
+     - biltick_analog, which every ring testbench instantiates, and row model_agreement, whose ring parameters come from rings with their tap buffers and loads.
    * - R7
      - The reference diode was grounded in sleep while the host kept sourcing 2 uA, so the macro drew 2.2 uA asleep while the rails read about 200 nA.
      - Serious
@@ -157,4 +157,4 @@ The first whole circuit was read with its records, and single testbenches were r
      - bias.spice called the cascode replica a third of the tail density where it runs at three times, a failure note reported an Icarus testbench that the project does not hold, and ring_gain.sp drives the ring from an ideal current source.
      - Minor
      - The comment and the note are corrected, and the ring gain record says that no model parameter may come from it.
-     - Reading bias.spice, the failure note on the unknown-output check and the ring gain record.
+     - Reading bias.spice, the failure note on the unknown-output check and the ring gain record. The reset test of the logic testbench (row logic_reset) now makes the unknown-output check, and the model testbench takes its ring parameters from rings fed by the extracted converter through the header (model/ring_release.sp), never from ring_gain.sp.

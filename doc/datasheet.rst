@@ -1,0 +1,599 @@
+Biltick datasheet
+=================
+
+Biltick is a hard macro on SKY130 that reads out one compute-in-memory column as a 10-bit signed code.
+The column's differential bitline voltage drives a cross-coupled PMOS V/I converter, after Yadav and Sun (A 1.2 mW 67.5 dB SQDR VCO-Based Sigma-Delta ADC with Non-linearity Cancellation Technique, Section II-C), in which a small PMOS pair cancels the third-order term of a large one.
+Each of the converter's two output currents runs an 11-stage current-controlled ring oscillator.
+Tap buffers restore the rings' 22 phases to 1.8 V logic, and the conversion logic biltick_ctrl counts the phase that each ring advances over 80 cycles of a 100 MHz clock (0.8 us) and returns the difference.
+The code is 17.6 codes per MHz of difference between ring A and ring B, and a positive input gives a positive code.
+Between conversions the macro sleeps with every bias off.
+The specification holds the sleep current below 300 nA and the wake-up to a settled code within 1.5 us.
+
+Block diagram
+-------------
+
+::
+
+               avdd                                                      vdd
+                 |                                                        |
+    inp --+  +---------+ ia +--------+ ra +--------+  p, n x 11  +-----------+ taps_a[10:0]
+          +->| vi_core |--->| header |--->| ring A |------------>| tap       |-------------+
+    inn --+  | 2 pairs |    |        |    +--------+             | buffers   |             v
+             | R1, R2  | ib |        | rb +--------+             | x 22      |     +--------------+
+             | sinks   |--->|        |--->| ring B |------------>|           |---->| biltick_ctrl | code[9:0]
+             +---------+    +--------+    +--------+             +-----------+     | (logic)      | valid, ready
+                 ^ vtail, vcas, vsink  ^ vhdr    ^ ring_run, ring_hold             |              | accepted
+    iref --> +---------------------------------------------+ <-- bias_en, bias_fast |  wake-up     | <-- clk, rst_n
+             | bias: mirrors, replicas, switches, shifters |                       |  sequence    |     sleep, start
+             +---------------------------------------------+                       +--------------+
+
+The V/I core (vi_core) is drawn, and every testbench simulates its extraction.
+The bias, the rings, the tap buffers and the level shifters are transistor schematics.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 64
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - avdd
+     - supply
+     - 3.3 V
+     - V/I converter, rings and bias
+   * - vdd
+     - supply
+     - 1.8 V
+     - Tap buffers, level shifters and logic
+   * - vss
+     - supply
+     - 0 V
+     - Ground of both domains
+   * - inp, inn
+     - in
+     - analog
+     - Bitline pair at 0.7 V common mode, full scale +/-200 mV differential
+   * - iref
+     - in
+     - analog
+     - 2 uA reference current into the macro, opened in sleep
+   * - clk
+     - in
+     - vdd
+     - 100 MHz conversion clock
+   * - rst_n
+     - in
+     - vdd
+     - Asynchronous reset, active low, which puts the macro to sleep
+   * - sleep
+     - in
+     - vdd
+     - High to power the analog down and abort a window in progress
+   * - start
+     - in
+     - vdd
+     - Conversion request, sampled on every rising edge of clk
+   * - code[9:0]
+     - out
+     - vdd
+     - Two's complement code of the last window, saturated at -512 and +511
+   * - valid
+     - out
+     - vdd
+     - One-cycle pulse with each new code
+   * - ready
+     - out
+     - vdd
+     - Awake and settled
+   * - accepted
+     - out
+     - vdd
+     - One-cycle pulse on the edge that opens the window a request asked for
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - avdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - vdd
+     - 1.71
+     - 1.8
+     - 1.89
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 85
+     - C
+   * - clk frequency
+     -
+     - 100
+     -
+     - MHz
+   * - Input common mode
+     -
+     - 0.7
+     -
+     - V
+   * - Differential input, inp - inn
+     - -200
+     -
+     - 200
+     - mV
+   * - iref
+     -
+     - 2
+     -
+     - uA
+
+In the testbenches each input is driven through the column model, 10 kohm in series and 200 fF to ground, and iref comes from a pfet_01v8 mirror on vdd.
+The figures below are judged at three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Resistors and capacitors
+     - vdd (V)
+     - avdd (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - typical
+     - 1.8
+     - 3.3
+     - 27
+   * - ss_cold
+     - ss
+     - high
+     - 1.71
+     - 3.0
+     - 0
+   * - ff_hot
+     - ff
+     - low
+     - 1.89
+     - 3.6
+     - 85
+
+Operation
+---------
+
+Every control input is sampled on the rising edge of clk, and edges below are counted from the edge that opens a window (E0).
+The timing diagram (figure below) shows one single conversion, a request during the rest, and one pair of back-to-back windows.
+
+Sleep
+~~~~~
+
+While sleep is high or rst_n is low, the bias is off, the iref path is open, the tap buffers' footers are off and ring_run is low.
+bias_en, bias_fast, ring_run and ready fall as soon as sleep rises, without waiting for a clock edge, and a window in progress ends without a code.
+The logic clears its sequence and any kept request on the next rising edge.
+sleep must therefore stay high over at least one rising edge of clk.
+A shorter pulse powers the analog down but leaves the logic's sequence as it was, so the macro returns with ready high and without its wake-up sequence.
+rst_n has no synchronizer, so it must be released clear of a rising edge.
+
+Wake-up
+~~~~~~~
+
+The first rising edge after sleep falls (W1) raises bias_en and bias_fast.
+While bias_fast is high, boost legs drive each bias line toward its final voltage (Design review, First reading, R3).
+bias_fast falls on W31, and ready rises on W36.
+A request made before ready is kept, and its window opens on W37, so the first code comes about 1.2 us after sleep falls.
+The wake-up row holds that first code to within 2 LSB of the settled code.
+
+Single conversion
+~~~~~~~~~~~~~~~~~
+
+A high sample of start after a low one requests one conversion.
+The window opens on the first edge at which the macro is ready and the rings have been held for at least 16 cycles.
+On that edge (E0) accepted and ring_run rise, and the sample of E0 records the held state of both rings.
+ring_run falls on E80, and the code of the 80 cycles from E0 to E80 appears on E83 with a one-cycle valid pulse.
+code holds until the next valid.
+The rest of 16 cycles lets the slower ring settle into its held state before it is released again, so single windows can open at most every 96 cycles (0.96 us).
+One request is kept while a window runs, during the rest and before ready, and further requests in that time are not counted again.
+
+Back-to-back conversions
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+If start is still high on E80, the next window opens on E80 itself with the rings left running.
+accepted pulses again, ring_run stays high, and each window's code follows its own last edge by 3 cycles, so codes come every 80 cycles.
+start must fall between the accepted pulse of the last window wanted and that window's last edge.
+Because the rings run on, each window starts from the phase left over by the window before, and its code can differ by up to 2 from a single conversion of the same input (Design review, First reading, R4).
+The repeat rows below hold single conversions only.
+
+.. list-table:: Sequence timing, in cycles of clk
+   :header-rows: 1
+
+   * - Event
+     - Edge
+   * - bias_en and bias_fast rise
+     - W1, the first edge after sleep falls
+   * - bias_fast falls
+     - W31
+   * - ready rises
+     - W36
+   * - First window opens at the earliest
+     - W37
+   * - accepted and ring_run rise
+     - E0
+   * - ring_run falls (single conversion)
+     - E80
+   * - code changes, valid high for one cycle
+     - E83
+   * - Next single window opens at the earliest
+     - E96
+   * - Next window opens with start high on E80
+     - E80
+
+.. figure:: timing.png
+   :width: 100%
+
+   One single conversion at 100 mV, a request raised during the rest, and two back-to-back windows at -100 mV.
+   The stretches between edges are left out, and each gap is labelled with the cycles it leaves out.
+   The waveforms come from an Icarus simulation of biltick_ctrl with the real-number model at its default parameters (the timing testbench benches/logic/biltick_timing_tb.sv), plotted by ``python3 doc/plots.py --out doc timing``.
+
+Figures
+-------
+
+signoff judges every row against its limit.
+The rows that the specification names have locked limits, and the other rows are the design's own.
+A stretch row is printed and gates nothing.
+In every transistor testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads, and such a figure is listed as coming from the extracted core.
+signoff's own tables label that mixed netlist "schematic".
+The model rows come from the real-number model, fitted at each corner to block simulations of that corner.
+n/a marks a corner at which a row is not judged.
+
+The figures of the table below come from the whole sign-off run of the macro, ``signoff run signoff/biltick.toml``, except where a footnote names a single testbench run.
+
+.. list-table:: Macro
+   :header-rows: 1
+   :widths: 34 14 12 8 8 8 16
+
+   * - Figure
+     - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Smallest step between adjacent codes of five levels, -FS to +FS, typical corner (codes)
+     - function_typical
+     - at least 60
+     - |run|
+     - n/a
+     - n/a
+     - extracted core
+   * - Smallest step between adjacent codes of five levels, -FS to +FS (codes)
+     - function_corners
+     - at least 60
+     - |run|
+     - |run|
+     - |run|
+     - extracted core
+   * - Code span of five single conversions, -FS to +FS (codes)
+     - span
+     - at least 256
+     - |run|
+     - |run|
+     - |run|
+     - extracted core
+   * - Endpoint INL of five single conversions (LSB)
+     - inl
+     - at most 2
+     - |run|
+     - |run|
+     - |run|
+     - extracted core
+   * - Difference of two single conversions at one level (codes)
+     - repeat_diff
+     - 0
+     - |run|
+     - |run|
+     - |run|
+     - extracted core
+   * - Phase difference of two single conversions at one level (LSB)
+     - repeat_phase
+     - at most 0.05
+     - |run|
+     - |run|
+     - |run|
+     - extracted core
+   * - Active power of both rails, logic excluded (uW)
+     - active_power
+     - at most 280
+     - |run|
+     - n/a
+     - n/a
+     - extracted core
+   * - Voltage across the main tail and its cascode at +FS (V)
+     - tail_headroom
+     - at least 0.75
+     - |run|
+     - |run|
+     - |run|
+     - extracted core
+   * - V/I third harmonic, 400 mVpp differential at 1 MHz, loaded by the rings (dBc)
+     - vi_hd3
+     - at most -54
+     - |run|
+     - |run|
+     - |run|
+     - extracted core
+   * - V/I third harmonic, stretch target (dBc)
+     - vi_hd3_stretch
+     - at most -66 (stretch)
+     - |run|
+     - n/a
+     - n/a
+     - extracted core
+   * - Spectral floor beside the third harmonic, below it (dB)
+     - floor_margin
+     - at least 10
+     - |run|
+     - |run|
+     - |run|
+     - extracted core
+   * - V/I input-referred offset, sigma of 50 mismatch samples, untrimmed (mV)
+     - vi_offset
+     - at most 3
+     - |run|
+     - n/a
+     - n/a
+     - extracted core
+   * - Highest ring frequency at full scale (MHz)
+     - ring_frequency
+     - at most 50
+     - |run|
+     - |run|
+     - |run|
+     - extracted core
+   * - Voltage across the PMOS that feeds the header replica at +FS (V)
+     - vhdr_headroom
+     - at least 0.2
+     - |run|
+     - |run|
+     - |run|
+     - extracted core
+   * - Header replica top above the ring tops at full scale (V)
+     - header_margin
+     - at least 0.08
+     - |run|
+     - |run|
+     - |run|
+     - extracted core
+   * - Power-down current of both rails and the iref pin, logic excluded (nA)
+     - sleep_current
+     - at most 300
+     - n/a [#power_down]_
+     - n/a
+     - |run|
+     - extracted core
+   * - Power-down current, stretch target (nA)
+     - sleep_current_stretch
+     - at most 100 (stretch)
+     - n/a
+     - n/a
+     - |run|
+     - extracted core
+   * - Largest voltage across a 1.8 V device, entering sleep and asleep (V)
+     - device_stress_sleep
+     - at most 1.98
+     - 1.8 [#power_down]_
+     - |run|
+     - |run|
+     - extracted core
+   * - Largest ring or replica top, entering sleep and asleep (V)
+     - ring_top_sleep
+     - at most 1.98
+     - 1.23 [#power_down]_
+     - |run|
+     - |run|
+     - extracted core
+   * - Wake-up from the fall of sleep to a code within 2 LSB of settled (us)
+     - wake_time
+     - at most 1.5
+     - 1.2 [#wake]_
+     - |run|
+     - |run|
+     - extracted core
+   * - Rings that start latched or in common mode, of two (rings)
+     - ring_start
+     - 0
+     - 0 [#wake]_
+     - |run|
+     - |run|
+     - extracted core
+   * - Tail current error when the first window opens (%)
+     - tail_error
+     - at most 0.5
+     - 0.17 [#wake]_
+     - |run|
+     - |run|
+     - extracted core
+   * - Requests of the wake sequence that gave no code (codes)
+     - missed_requests
+     - 0
+     - 0 [#wake]_
+     - |run|
+     - |run|
+     - extracted core
+   * - Largest voltage across a 1.8 V device, asleep, waking and converting (V)
+     - device_stress_wake
+     - at most 1.98
+     - 1.8 [#wake]_
+     - |run|
+     - |run|
+     - extracted core
+   * - Largest ring or replica top, asleep, waking and converting (V)
+     - ring_top_wake
+     - at most 1.98
+     - 1.26 [#wake]_
+     - |run|
+     - |run|
+     - extracted core
+   * - Largest code difference between the model and the transistors at five levels (LSB)
+     - model_agreement
+     - at most 2
+     - |run|
+     - |run|
+     - |run|
+     - model and extracted core
+   * - Code span of a ramp of 4096 levels, -FS to +FS (codes)
+     - model_span
+     - at least 256
+     - |run|
+     - |run|
+     - |run|
+     - model
+   * - Endpoint INL over a ramp of 4096 levels across full scale (LSB)
+     - model_inl_full
+     - at most 2
+     - |run|
+     - |run|
+     - |run|
+     - model
+   * - SNDR of single conversions of a full-scale sine (dB)
+     - model_sndr
+     - at least 49.9
+     - |run|
+     - |run|
+     - |run|
+     - model
+   * - Failures of the self-checking logic testbench around the model (failures)
+     - logic_bench
+     - 0
+     - |run|
+     - n/a
+     - n/a
+     - RTL, no corner
+   * - Outputs unknown after reset in the Icarus reset test (outputs)
+     - logic_reset
+     - 0
+     - |run|
+     - n/a
+     - n/a
+     - RTL, no corner
+   * - Worst setup slack of the routed logic, slow and fast libraries, 5 % derate (ns)
+     - flow_setup
+     - at least 0
+     - |run|
+     - n/a
+     - n/a
+     - routed logic
+   * - Worst hold slack of the routed logic, slow and fast libraries, 5 % derate (ns)
+     - flow_hold
+     - at least 0
+     - |run|
+     - n/a
+     - n/a
+     - routed logic
+   * - Detailed-routing violations of the logic (violations)
+     - flow_route
+     - 0
+     - |run|
+     - n/a
+     - n/a
+     - routed logic
+
+The logic and flow rows have no process corner and are listed under tt.
+The logic testbench and the reset test simulate the RTL, and one flow run times the kit's slow and fast Liberty libraries itself.
+
+.. [#power_down] From ``signoff sim signoff/biltick.toml power_down --corner tt -j 1``, run on 2026-12-22 with the cells and testbenches of commit b15c7dd.
+   That run read a power-down current of 5.0 nA at tt, where the row is not judged.
+
+.. [#wake] From ``signoff sim signoff/biltick.toml wake --corner tt -j 1``, run on 2026-12-22 with the cells and testbenches of commit b15c7dd.
+   The three codes at +FS read 158, 158 and 158.
+
+The drawn core is judged by its own sign-off run, ``signoff run signoff/vi_core.toml``, described in Drawn V/I core.
+
+.. list-table:: Drawn V/I core
+   :header-rows: 1
+   :widths: 34 14 12 8 8 8 16
+
+   * - Figure
+     - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Input offset of the core without mismatch, loaded by its bias, headers and held rings (mV)
+     - offset_systematic
+     - -0.5 to 0.5
+     - |run|
+     - |run|
+     - |run|
+     - extracted core
+   * - DRC errors, the kit's KLayout deck and Magic's rules
+     - check drc
+     - 0
+     - |run|
+     - n/a
+     - n/a
+     - layout
+   * - LVS against the schematic
+     - check lvs
+     - match
+     - |run|
+     - n/a
+     - n/a
+     - layout
+
+.. |run| replace:: from the whole run
+
+Plots
+-----
+
+The plots other than the layout are made by ``python3 doc/plots.py --run build/signoff/biltick --out doc`` from the folder of the whole run, or one at a time by naming them (``python3 doc/plots.py --help`` lists them).
+The PNG files are generated, and each caption names the record it was made from.
+The script needs matplotlib, and the timing plot needs Icarus Verilog.
+
+.. figure:: transfer.png
+   :width: 100%
+
+   Transfer curve of the model over a ramp of 4096 levels across full scale at each corner, with the transistor codes at the five levels -FS, -FS/2, 0, +FS/2 and +FS (model testbench, records model_ramp.txt and model_levels.txt).
+
+.. figure:: dnl_inl.png
+   :width: 100%
+
+   DNL and endpoint INL of the model at tt, by code density over the same ramp (record model_ramp.txt).
+   The end codes hold the rest of the input range and are left out.
+
+.. figure:: sine_spectrum.png
+   :width: 100%
+
+   Spectrum of 1024 single conversions of a coherent full-scale sine by the model at tt, without a window, relative to the tone (record model_sine.txt).
+
+.. figure:: hd3_corners.png
+   :width: 100%
+
+   Third harmonic of the V/I converter at each corner on the extracted core, 400 mVpp differential at 1 MHz, with the limit of -54 dBc and the stretch target of -66 dBc at tt (row vi_hd3 of the whole run's values.csv).
+
+.. figure:: wake_up.png
+   :width: 100%
+
+   Wake-up at tt and +FS from the transistors, with one request before ready and one during each of the first two windows.
+   The tail copy is the current of the sink-bias leg of the bias block, four tail units on vtail under a cascode on vcas, which follows both lines as the tails do.
+   The plot was made from the wake run of footnote [#wake]_ by ``python3 doc/plots.py --run RUN --out doc wake_up``, where RUN is that run's folder.
+
+.. figure:: vi_core_layout.png
+   :width: 100%
+
+   The drawn V/I core, 132.5 um by 78.7 um, plotted by ``make layout_png`` (Drawn V/I core).

@@ -1,0 +1,241 @@
+"""Model testbench: block simulations at one corner, the real-number model fitted to them, and the transistors at five levels."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy
+
+from measure import codes as code_reader
+from measure import fullcode, model_sim, phase
+from measure.records import RecordError, column, environment, read
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model"
+STEPS_PER_PERIOD = 2 * phase.STAGES
+LEVELS = (-0.2, -0.1, 0.0, 0.1, 0.2)
+RING_CURRENT = 8.5e-6
+
+# the window's first sample edge reaches the rings through the adc bridge (2 ps), the logic (10 ps)
+# and half of the dac bridge's 100 ps edge, after which the path is the testbench's own
+RELEASE_DELAY = 62e-12
+
+# the ring top falls from its held level for some tens of ns after release, so the phase line is fitted later
+FIT_START = 80e-9
+
+# held-release testbench
+RELEASE_SOURCE = "ring_run_source"
+
+
+def deck(template, header, netlist):
+    """A runnable deck: the corner's header and netlist, then the template with the project's includes in line."""
+    lines = [template.read_text().splitlines()[0], f".include {header}", f".include {netlist}"]
+    lines += _inline(template, skip_title=True)
+    return "\n".join(lines) + "\n"
+
+
+def _inline(path, skip_title=False):
+    found = []
+    text = path.read_text().splitlines()
+    for line in text[1:] if skip_title else text:
+        match = re.fullmatch(r"\s*\.include\s+(\S+)\s*", line, re.IGNORECASE)
+        if match and not match[1].startswith("$"):
+            found += _inline((path.parent / match[1]).resolve())
+        elif match:
+            found.append(os.path.expandvars(line))
+        else:
+            found.append(line.replace("$ROOT", str(ROOT)))
+    return found
+
+
+def simulate(name, folder, header, netlist):
+    """Runs one deck in the run folder; a failed or erroring run raises."""
+    # the kit's start-up settings, which signoff gives its own decks but not a command's
+    kit = pathlib.Path(environment("PDK_ROOT"), "sky130A/libs.tech/ngspice/spinit")
+    settings = [line for line in kit.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    (folder / ".spiceinit").write_text("\n".join(settings + ["set num_threads=1"]) + "\n")
+    source = folder / f"{name}.sp"
+    source.write_text(deck(DECKS / f"{name}.sp", header, netlist))
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE):
+        raise RecordError(f"{name}: ngspice failed (exit {result.returncode}), see {log}")
+
+
+# converter
+
+def converter(folder):
+    """Cubic fit of the current into each ring top over full scale, from the DC transfer with held rings."""
+    record = read(folder / "vi_transfer.txt")
+    scale = next(iter(record))
+    vd = record[scale]
+    inside = numpy.abs(vd) <= max(LEVELS) + 1e-9
+    if numpy.count_nonzero(inside) < 20:
+        raise RecordError(f"vi_transfer: {numpy.count_nonzero(inside)} points within full scale")
+    fits = {}
+    for ring in "ab":
+        current = -column(record, f"xvi:r{ring}#branch")
+        coefficients = numpy.polynomial.polynomial.polyfit(vd[inside], current[inside], 3)
+        residual = current[inside] - numpy.polynomial.polynomial.polyval(vd[inside], coefficients)
+        fits[ring] = (coefficients, float(numpy.max(numpy.abs(residual))))
+    return fits
+
+
+def ring_current(fits, ring, level):
+    return float(numpy.polynomial.polynomial.polyval(level, fits[ring][0]))
+
+
+# rings
+
+def release_line(record, ring, supply):
+    """(frequency, start delay, mean current) of one ring after release, from a line through its steps."""
+    time = column(record, "time")
+    released = phase.crossings(time, column(record, RELEASE_SOURCE), supply / 2, rising=True)
+    if len(released) != 1:
+        raise RecordError(f"ring release: {len(released)} release edges in the record")
+    steps = numpy.sort(numpy.concatenate([phase.crossings(time, column(record, f"t{ring}{stage}"), supply / 2)
+                                          for stage in range(phase.STAGES)]))
+    steps = steps[steps > released[0]]
+    count = numpy.arange(1, len(steps) + 1)
+    late = steps > released[0] + FIT_START
+    if numpy.count_nonzero(late) < STEPS_PER_PERIOD:
+        raise RecordError(f"ring {ring}: {numpy.count_nonzero(late)} steps after {FIT_START * 1e9:.0f} ns, "
+                          f"less than a period")
+    slope, offset = numpy.polyfit(steps[late], count[late], 1)
+    frequency = slope / STEPS_PER_PERIOD
+    delay = -offset / slope - released[0]
+    window = time > released[0] + FIT_START
+    current = -column(record, f"xvi:r{ring}#branch")
+    span = time[window]
+    charge = numpy.sum((current[window][1:] + current[window][:-1]) / 2 * numpy.diff(span))
+    mean_current = float(charge / (span[-1] - span[0]))
+    return float(frequency), float(delay), mean_current
+
+
+def held_pattern(record, ring, supply):
+    """Tap word of a held ring, from the first point of the record."""
+    return sum(int(column(record, f"t{ring}{stage}")[0] > supply / 2) << stage for stage in range(phase.STAGES))
+
+
+def rings(folder, supply, vi):
+    """Per ring: frequency, start delay, converter current and running current at each level, and the held tap word.
+
+    The converter current is the DC transfer's at the level. A running ring draws 0.1 to 0.5 % less on
+    average than the held ring of the DC transfer, and fitting against the DC current keeps that
+    difference inside the ring's own fit, where the model's current equation cannot see it.
+    """
+    found = {"a": [], "b": []}
+    held = {}
+    for level in LEVELS:
+        record = read(folder / f"ring_release_{level:g}.txt")
+        for ring in "ab":
+            frequency, delay, running = release_line(record, ring, supply)
+            found[ring].append((frequency, delay, ring_current(vi, ring, level), running))
+            held.setdefault(ring, held_pattern(record, ring, supply))
+    return found, held
+
+
+# parameters
+
+def parameters(vi, ring_table, held):
+    values = {"ring_i0": RING_CURRENT, "release_delay": RELEASE_DELAY, "bias_tau": 0.0}
+    for ring in "ab":
+        for order, coefficient in enumerate(vi[ring][0]):
+            values[f"vi_{ring}_g{order}"] = float(coefficient)
+        frequency, delay, current, _ = (numpy.array(column) for column in zip(*ring_table[ring]))
+        offset = current - RING_CURRENT
+        f2, f1, f0 = numpy.polyfit(offset, frequency, 2)
+        d1, d0 = numpy.polyfit(offset, delay, 1)
+        values.update({f"ring_{ring}_f0": f0, f"ring_{ring}_f1": f1, f"ring_{ring}_f2": f2,
+                       f"ring_{ring}_d0": d0, f"ring_{ring}_d1": d1, f"ring_{ring}_scale": 1.0,
+                       f"hold_{ring}": held[ring]})
+    return values
+
+
+def write_parameters(path, values, corner):
+    lines = [f"# model parameters at {corner}, written by measure/model.py from the block simulations of its run"]
+    for name, value in values.items():
+        lines.append(f"{name} {value}" if isinstance(value, int) else f"{name} {value:.9e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# transistors at five levels
+
+def reference_codes(folder, supply):
+    found = code_reader.decode(read(folder / "reference.txt"), supply)
+    if len(found) != len(LEVELS):
+        raise RecordError(f"reference: {len(found)} codes, {len(LEVELS)} expected")
+    phases = phase.ring_phases(read(folder / "reference_taps.txt"), supply)
+    return [code for _, code in found], [a - b for a, b in phases]
+
+
+def main():
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    corner = environment("SIGNOFF_CORNER")
+    supply = float(environment("SIGNOFF_VDD"))
+
+    # block simulations
+    simulate("vi_transfer", folder, header, netlist)
+    simulate("ring_release", folder, header, netlist)
+    vi = converter(folder)
+    ring_table, held = rings(folder, supply, vi)
+    values = parameters(vi, ring_table, held)
+    params = folder / "model_params.txt"
+    write_parameters(params, values, corner)
+
+    # model
+    model_folder = folder / "model_sim"
+    model_folder.mkdir(exist_ok=True)
+    model_sim.build(model_folder)
+    model_levels = model_sim.run(model_folder, params, "levels")
+    ramp_levels = model_sim.ramp_levels()
+    ramp = model_sim.run(model_folder, params, "ramp")
+    sine_cycles = model_sim.sine_cycles(model_sim.SINE_COUNT)
+    sine = model_sim.run(model_folder, params, "sine", cycles=sine_cycles)
+    with open(folder / "model_ramp.txt", "w") as table:
+        table.write("level_v code\n")
+        table.writelines(f"{level:.6f} {code}\n" for level, code in zip(ramp_levels, ramp))
+    with open(folder / "model_sine.txt", "w") as table:
+        table.write(f"# cycles {sine_cycles}\ncode\n")
+        table.writelines(f"{code}\n" for code in sine)
+    ramp_figures = fullcode.ramp_figures(ramp_levels, ramp)
+    sine_figures = fullcode.sine_figures(sine, sine_cycles)
+
+    # transistors
+    simulate("reference", folder, header, netlist)
+    transistor_levels, transistor_phases = reference_codes(folder, supply)
+
+    errors = [abs(model - transistor) for model, transistor in zip(model_levels, transistor_levels)]
+    with open(folder / "model_levels.txt", "w") as table:
+        table.write("level_v transistor_code model_code transistor_phase_lsb\n")
+        for level, transistor, model, steps in zip(LEVELS, transistor_levels, model_levels, transistor_phases):
+            table.write(f"{level:g} {transistor} {model} {steps:.4f}\n")
+
+    figures = {
+        "error_lsb": max(errors),
+        "sndr_db": sine_figures["sndr_db"],
+        "enob_bits": sine_figures["enob_bits"],
+        "span_codes": ramp[-1] - ramp[0],
+        "inl_full_lsb": ramp_figures["inl_lsb"],
+        "dnl_full_lsb": ramp_figures["dnl_lsb"],
+        "missing_codes": ramp_figures["missing_codes"],
+    }
+    for ring in "ab":
+        figures[f"vi_fit_residual_{ring}_na"] = vi[ring][1] * 1e9
+    print("codes from the transistors: " + " ".join(str(code) for code in transistor_levels))
+    print("codes from the model:       " + " ".join(str(code) for code in model_levels))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RecordError, RuntimeError) as error:
+        sys.exit(f"model: {error}")

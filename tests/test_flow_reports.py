@@ -1,0 +1,36 @@
+import pathlib
+
+import pytest
+
+from measure import flow
+from measure.records import RecordError
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def test_known_metrics():
+    assert flow.figures(CASES / "flow_known") == {
+        "setup_slack_ns": 0.981443, "hold_slack_ns": 0.192562, "route_violations": 3}
+
+
+def test_missing_hold_slack_fails():
+    with pytest.raises(RecordError, match="finish__timing__hold__ws"):
+        flow.figures(CASES / "flow_missing_hold")
+
+
+def test_garbled_metrics_fail():
+    with pytest.raises(RecordError, match="unreadable"):
+        flow.figures(CASES / "flow_garbled")
+
+
+def test_missing_route_metrics_fail(tmp_path):
+    (tmp_path / "6_report.json").write_text((CASES / "flow_known" / "6_report.json").read_text())
+    with pytest.raises(RecordError, match="5_2_route.json"):
+        flow.figures(tmp_path)
+
+
+def test_slack_given_as_text_fails(tmp_path):
+    (tmp_path / "6_report.json").write_text('{"finish__timing__setup__ws": "0.98", "finish__timing__hold__ws": 0.2}')
+    (tmp_path / "5_2_route.json").write_text('{"detailedroute__route__drc_errors": 0}')
+    with pytest.raises(RecordError, match="not a number"):
+        flow.figures(tmp_path)

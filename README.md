@@ -80,7 +80,7 @@ The V/I core, with its tails, unit resistors, sinks and headers, is drawn in Mag
 
 ## Building and checking
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator, Magic, Netgen and KLayout, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every figure against the locked limits in `signoff/biltick.limits.toml`, which the project keeps as an unchanged copy. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic, Netgen and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, Python 3 with NumPy and pytest (matplotlib for the datasheet's plots), and `signoff`, the sign-off command installed on the design machines. `signoff` judges every figure against the locked limits in `signoff/biltick.limits.toml`, which the project keeps as an unchanged copy. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -92,6 +92,9 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 | `make ring_gain` | The ring gain record at the three corners (outside CI) |
 | `make crossings` | Each block's shortest testbench at the crossings of the specification's ranges (outside CI), recorded in `doc/crossings.rst` |
 | `make mismatch` | Ring pair, V/I linearity and wake-up over fixed-seed mismatch samples at tt (outside CI), recorded in `doc/mismatch.rst` |
+| `make model_records` | The model's ramp and sine at the three corners, nominal and over 20 ring mismatch draws, from the parameter files of the last whole run (outside CI), recorded in `doc/model.rst` |
+| `make flow` | The stock OpenROAD flow on biltick_ctrl for sky130hd into `build/flow` (the flow's own `make lvs` fails as installed and is left out) |
+| `python3 doc/plots.py --run build/signoff/biltick --out doc` | Redraws the datasheet's plots from the run folders of a whole run |
 
 `.ci/run` installs what the checks use and calls `make test`.
 
@@ -103,10 +106,12 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 | `layout/` | The Magic script that draws vi_core from the kit's device generators, and its make rules |
 | `sweeps/` | Configurations outside sign-off: the crossings of the specification's ranges and the mismatch records |
 | `rtl/` | biltick_ctrl and its submodules in SystemVerilog, the d_cosim wrapper and its make rules |
-| `benches/` | ngspice testbenches, one a figure group |
-| `measure/` | Python measurements that the testbenches' post scripts run, with tests in `tests/` |
+| `model/` | The real-number model of the analog part, its record testbench, and the decks of the model testbench's block simulations and transistor reference |
+| `flow/` | The OpenROAD flow script, its configuration and constraints for biltick_ctrl |
+| `benches/` | ngspice testbenches, one a figure group, and in `benches/logic/` the logic's Verilator testbench, its Icarus reset test and the timing-diagram testbench |
+| `measure/` | Python measurements that the testbenches' post scripts and the command testbenches (model, logic, flow) run, with tests in `tests/` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, drawn core, ring gain, crossings and mismatch records, and design failure notes |
+| `doc/` | Datasheet, real-number model, design review, drawn core, ring gain, crossings and mismatch records, and design failure notes |
 | `tests/faults/` | Planted faults, each a patch that the sign-off run applies to a copy |
 
 ## Open items
