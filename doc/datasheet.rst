@@ -276,79 +276,79 @@ The figures of the table below come from the whole sign-off run of the macro, ``
    * - Smallest step between adjacent codes of five levels, -FS to +FS, typical corner (codes)
      - function_typical
      - at least 60
-     - |run|
+     - 79
      - n/a
      - n/a
      - extracted core
    * - Smallest step between adjacent codes of five levels, -FS to +FS (codes)
      - function_corners
      - at least 60
-     - |run|
-     - |run|
-     - |run|
+     - 79
+     - 75
+     - 87
      - extracted core
    * - Code span of five single conversions, -FS to +FS (codes)
      - span
      - at least 256
-     - |run|
-     - |run|
-     - |run|
+     - 316
+     - 300
+     - 352
      - extracted core
    * - Endpoint INL of five single conversions (LSB)
      - inl
      - at most 2
-     - |run|
-     - |run|
-     - |run|
+     - 0
+     - 0
+     - 1
      - extracted core
    * - Difference of two single conversions at one level (codes)
      - repeat_diff
      - 0
-     - |run|
-     - |run|
-     - |run|
+     - 0
+     - 0
+     - 0
      - extracted core
    * - Phase difference of two single conversions at one level (LSB)
      - repeat_phase
      - at most 0.05
-     - |run|
-     - |run|
-     - |run|
+     - 0.0026
+     - 0.0014
+     - 0.0014
      - extracted core
    * - Active power of both rails, logic excluded (uW)
      - active_power
      - at most 280
-     - |run|
+     - 130.8
      - n/a
      - n/a
      - extracted core
    * - Voltage across the main tail and its cascode at +FS (V)
      - tail_headroom
      - at least 0.75
-     - |run|
-     - |run|
-     - |run|
+     - 1.449
+     - 1.058
+     - 1.893
      - extracted core
    * - V/I third harmonic, 400 mVpp differential at 1 MHz, loaded by the rings (dBc)
      - vi_hd3
      - at most -54
-     - |run|
-     - |run|
-     - |run|
+     - -65.11
+     - -67.97
+     - -58.12
      - extracted core
    * - V/I third harmonic, stretch target (dBc)
      - vi_hd3_stretch
      - at most -66 (stretch)
-     - |run|
+     - -65.11
      - n/a
      - n/a
      - extracted core
    * - Spectral floor beside the third harmonic, below it (dB)
      - floor_margin
      - at least 10
-     - |run|
-     - |run|
-     - |run|
+     - 13.34
+     - 12.33
+     - 22.96
      - extracted core
    * - V/I input-referred offset, sigma of 50 mismatch samples, untrimmed (mV)
      - vi_offset
@@ -360,154 +360,154 @@ The figures of the table below come from the whole sign-off run of the macro, ``
    * - Highest ring frequency at full scale (MHz)
      - ring_frequency
      - at most 50
-     - |run|
-     - |run|
-     - |run|
+     - 25.16
+     - 23.96
+     - 25.41
      - extracted core
    * - Voltage across the PMOS that feeds the header replica at +FS (V)
      - vhdr_headroom
      - at least 0.2
-     - |run|
-     - |run|
-     - |run|
+     - 1.03
+     - 0.4416
+     - 1.768
      - extracted core
    * - Header replica top above the ring tops at full scale (V)
      - header_margin
      - at least 0.08
-     - |run|
-     - |run|
-     - |run|
+     - 0.3043
+     - 0.3966
+     - 0.1289
      - extracted core
    * - Power-down current of both rails and the iref pin, logic excluded (nA)
      - sleep_current
      - at most 300
-     - n/a [#power_down]_
      - n/a
-     - |run|
+     - n/a
+     - 9.137
      - extracted core
    * - Power-down current, stretch target (nA)
      - sleep_current_stretch
      - at most 100 (stretch)
      - n/a
      - n/a
-     - |run|
+     - 9.137
      - extracted core
    * - Largest voltage across a 1.8 V device, entering sleep and asleep (V)
      - device_stress_sleep
      - at most 1.98
-     - 1.8 [#power_down]_
-     - |run|
-     - |run|
+     - 1.8
+     - 1.71
+     - 1.89
      - extracted core
    * - Largest ring or replica top, entering sleep and asleep (V)
      - ring_top_sleep
      - at most 1.98
-     - 1.23 [#power_down]_
-     - |run|
-     - |run|
+     - 1.232
+     - 1.402
+     - 0.9651
      - extracted core
    * - Wake-up from the fall of sleep to a code within 2 LSB of settled (us)
      - wake_time
      - at most 1.5
-     - 1.2 [#wake]_
-     - |run|
-     - |run|
+     - 1.2
+     - 1.2
+     - 1.2
      - extracted core
    * - Rings that start latched or in common mode, of two (rings)
      - ring_start
      - 0
-     - 0 [#wake]_
-     - |run|
-     - |run|
+     - 0
+     - 0
+     - 0
      - extracted core
    * - Tail current error when the first window opens (%)
      - tail_error
      - at most 0.5
-     - 0.17 [#wake]_
-     - |run|
-     - |run|
+     - 0.173
+     - 0.1981
+     - 0.3032
      - extracted core
    * - Requests of the wake sequence that gave no code (codes)
      - missed_requests
      - 0
-     - 0 [#wake]_
-     - |run|
-     - |run|
+     - 0
+     - 0
+     - 0
      - extracted core
    * - Largest voltage across a 1.8 V device, asleep, waking and converting (V)
      - device_stress_wake
      - at most 1.98
-     - 1.8 [#wake]_
-     - |run|
-     - |run|
+     - 1.8
+     - 1.71
+     - 1.89
      - extracted core
    * - Largest ring or replica top, asleep, waking and converting (V)
      - ring_top_wake
      - at most 1.98
-     - 1.26 [#wake]_
-     - |run|
-     - |run|
+     - 1.259
+     - 1.425
+     - 1.077
      - extracted core
    * - Largest code difference between the model and the transistors at five levels (LSB)
      - model_agreement
      - at most 2
-     - |run|
-     - |run|
-     - |run|
+     - 0
+     - 1
+     - 1
      - model and extracted core
    * - Code span of a ramp of 4096 levels, -FS to +FS (codes)
      - model_span
      - at least 256
-     - |run|
-     - |run|
-     - |run|
+     - 316
+     - 298
+     - 351
      - model
    * - Endpoint INL over a ramp of 4096 levels across full scale (LSB)
      - model_inl_full
      - at most 2
-     - |run|
-     - |run|
-     - |run|
+     - 0.7691
+     - 0.5961
+     - 1.174
      - model
    * - SNDR of single conversions of a full-scale sine (dB)
      - model_sndr
      - at least 49.9
-     - |run|
-     - |run|
-     - |run|
+     - 48.29
+     - 48.65
+     - 49.53
      - model
    * - Failures of the self-checking logic testbench around the model (failures)
      - logic_bench
      - 0
-     - |run|
+     - 0
      - n/a
      - n/a
      - RTL, no corner
    * - Outputs unknown after reset in the Icarus reset test (outputs)
      - logic_reset
      - 0
-     - |run|
+     - 0
      - n/a
      - n/a
      - RTL, no corner
    * - Worst setup slack of the routed logic, slow and fast libraries, 5 % derate (ns)
      - flow_setup
      - at least 0
-     - |run|
+     - 0.9814
      - n/a
      - n/a
      - routed logic
    * - Worst hold slack of the routed logic, slow and fast libraries, 5 % derate (ns)
      - flow_hold
      - at least 0
-     - |run|
+     - 0.1926
      - n/a
      - n/a
      - routed logic
    * - Detailed-routing violations of the logic (violations)
      - flow_route
      - 0
-     - |run|
+     - 0
      - n/a
      - n/a
      - routed logic

@@ -100,7 +100,51 @@ The run folder keeps model_params.txt, model_levels.txt (transistor and model co
 Results
 -------
 
-RESULTS_PLACEHOLDER
+The whole sign-off run of commit 62cf01d (``bash .ci/run`` in a clean clone, 2026-12-22) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transistor codes, -FS to +FS
+     - -158 -79 0 79 158
+     - -150 -75 0 75 150
+     - -176 -87 0 87 176
+   * - Model codes, -FS to +FS
+     - -158 -79 0 79 158
+     - -149 -74 0 74 149
+     - -175 -88 0 88 176
+   * - model.error_lsb
+     - 0
+     - 1
+     - 1
+   * - model.span_codes
+     - 316
+     - 298
+     - 351
+   * - model.inl_full_lsb
+     - 0.77
+     - 0.60
+     - 1.17
+   * - model.dnl_full_lsb, model.missing_codes
+     - 1.00, 6
+     - 1.00, 4
+     - 1.00, 4
+   * - model.sndr_db (model.enob_bits)
+     - 48.29 (7.73)
+     - 48.65 (7.79)
+     - 49.54 (7.94)
+   * - Largest residual of the cubic fit of a ring current (nA)
+     - 0.029
+     - 0.024
+     - 0.036
+
+Every missing code is a place where both rings cross a whole step at the same input, so the code steps by 2 there.
+The model's phases at +FS at tt are 442.06 and 284.81 steps against the transistors' 442.13 and 284.82, and the largest code difference comes from the faster ring at ss_cold and ff_hot, whose frequency over the first 250 ns after release is up to 0.2 % under its frequency over a whole window (failure note "Longer ring release record fitted worse").
+
 
 Quantization of single conversions
 ----------------------------------
@@ -112,7 +156,48 @@ Over full scale the sum moves by about seven steps (the rings' even-order curvat
 For a full-scale sine of amplitude A codes the quantization alone then gives an SNDR of 10 log10(3 A^2) dB, 48.7 dB at the 158 codes of tt.
 8 bits (49.9 dB) need A of at least 180 codes, a span of about 361 codes, where the extracted core gives 300 to 352 over the corners.
 The row model_sndr is therefore missed at every corner and stands in the pending list with its best figure.
-A wider span needs either a smaller degeneration in the drawn core or a higher ring gain, and both change the converter's cancellation or the ring's loads and headroom, which are closed at every corner today.
+A wider span needs either a smaller degeneration in the drawn core or a higher ring gain.
+
+Three attempts were made on the model, with the converter as its transistor schematic (cells/vi_core.spice) in place of the extraction, the degeneration units shortened and every other block and ratio unchanged.
+Each ran the two block decks and the model records once (``model/vi_transfer.sp`` and ``model/ring_release.sp`` through ``measure.model``, about 3 minutes of one core each, 2026-12-22):
+
+.. list-table:: Model SNDR against the degeneration, schematic converter
+   :header-rows: 1
+
+   * - R1 (R2 = 4 R1)
+     - Corner
+     - Span (codes)
+     - g3 of ring A (uA/V^3)
+     - SFDR (dB)
+     - SNDR (dB)
+   * - 50 kohm, as drawn
+     - tt
+     - 314
+     - -0.44
+     - 62.1
+     - 48.50
+   * - 40 kohm
+     - tt
+     - 374
+     - -1.09
+     - 60.8
+     - 49.93
+   * - 40 kohm
+     - ss_cold
+     - 356
+     - -0.68
+     - 63.8
+     - 49.53
+   * - 34 kohm
+     - tt
+     - 424
+     - -2.03
+     - 58.2
+     - 50.12
+
+The span grows as the degeneration falls, but the converter's third order grows faster, so the SNDR levels off near 50 dB at tt and stays under 49.9 dB at ss_cold.
+Reaching 8 bits at every corner needs the cross pair's ratios (p, q and x) tuned again at a lower degeneration, or a higher ring gain, and either one reopens the linearity, headroom and header rows that are closed at every corner today.
+The drawn core keeps 50 kohm.
 
 Records outside CI
 ------------------

@@ -55,7 +55,8 @@ def simulate(name, folder, header, netlist):
     # the kit's start-up settings, which signoff gives its own decks but not a command's
     kit = pathlib.Path(environment("PDK_ROOT"), "sky130A/libs.tech/ngspice/spinit")
     settings = [line for line in kit.read_text().splitlines() if line.strip() and not line.startswith("*")]
-    (folder / ".spiceinit").write_text("\n".join(settings + ["set num_threads=1"]) + "\n")
+    # wrdata's default digits printed equal times at a breakpoint of a faulted run, so more are asked for
+    (folder / ".spiceinit").write_text("\n".join(settings + ["set num_threads=1", "set numdgt=12"]) + "\n")
     source = folder / f"{name}.sp"
     source.write_text(deck(DECKS / f"{name}.sp", header, netlist))
     log = folder / f"{name}.log"

@@ -39,7 +39,7 @@ A single conversion starts from held rings. ring_run rises on the edge that take
 
 ## Results
 
-All figures below are from the whole sign-off run of commit 75a0a74, made by `.ci/run` in a clean clone on 2026-12-22 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, 61 minutes and 312 CPU-minutes on 8 cores of a machine that also ran a mismatch record on three of them, verdicts SIGNOFF OPEN and SIGNOFF PASS). In every testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C).
+All figures below are from the whole sign-off run of commit 62cf01d, made by `.ci/run` in a clean clone on 2026-12-22 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, CI_TIME_PLACEHOLDER, verdicts SIGNOFF OPEN and SIGNOFF PASS). In every transistor testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". The model rows come from the real-number model, fitted at each corner to block simulations of that corner. Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C). The datasheet (doc/datasheet.rst) gives the same figures with the operating modes, timing and plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -67,16 +67,31 @@ All figures below are from the whole sign-off run of commit 75a0a74, made by `.c
 | Largest ring or replica top, waking and converting (V) | at most 1.98 | 1.26 | 1.43 | 1.08 | extracted core | met |
 | Largest voltage on a 1.8 V device, entering sleep and asleep (V) | at most 1.98 | 1.80 | 1.71 | 1.89 | extracted core | met |
 | Largest ring or replica top, entering sleep and asleep (V) | at most 1.98 | 1.23 | 1.40 | 0.97 | extracted core | met |
+| Codes of the model at the five levels | | -158 -79 0 79 158 | -149 -74 0 74 149 | -175 -88 0 88 176 | model | |
+| Largest difference, model against transistors, five levels (LSB) | at most 2 | 0 | 1 | 1 | model, extracted core | met |
+| Span of a ramp of 4096 levels, -FS to +FS (codes) | at least 256 | 316 | 298 | 351 | model | met |
+| Endpoint INL over the ramp, code density (LSB) | at most 2 | 0.77 | 0.60 | 1.17 | model | met |
+| Largest DNL over the ramp (LSB), missing codes | | 1.00, 6 | 1.00, 4 | 1.00, 4 | model | |
+| SNDR of 1024 single conversions of a full-scale sine (dB) | at least 49.9 | 48.29 | 48.65 | 49.54 | model | missed, pending |
+| Failures of the logic testbench around the model | 0 | 0 | | | RTL | met |
+| Unknown outputs after reset, Icarus | 0 | 0 | | | RTL | met |
+| Worst setup slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.98 | | | routed logic | met |
+| Worst hold slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.19 | | | routed logic | met |
+| Detailed-routing violations | 0 | 0 | | | routed logic | met |
 | DRC errors of the drawn core, KLayout deck and Magic rules | 0 | 0 | | | layout | met |
 | LVS of the drawn core | match | match | | | layout | met |
 
-The rings with their wire loads run at about 20.7 MHz at 8.5 uA and tt, so the code is smaller than in the first landing (316 codes of span at tt against 360). The model agreement, the logic testbench and reset test, and the flow's slack and routing rows have no testbench yet. The crossings of the specification's ranges and the mismatch records are run outside CI and recorded in doc/ (Crossings of the specification's ranges, Mismatch records): the crossings, the ring pair and the wake-up records on the schematic core, the linearity record over ten samples on the extracted core.
+The rings with their wire loads run at about 20.7 MHz at 8.5 uA and tt, so the code is smaller than in the first landing (316 codes of span at tt against 360). The logic rows have no process corner and are listed under tt, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries in one run. The crossings of the specification's ranges and the mismatch records are run outside CI and recorded in doc/ (Crossings of the specification's ranges, Mismatch records): the crossings, the ring pair and the wake-up records on the schematic core, the linearity record over ten samples on the extracted core.
 
 ## Drawn core
 
 The V/I core, with its tails, unit resistors, sinks and headers, is drawn in Magic by `layout/vi_core.tcl` from the kit's device generators, 132.5 um by 78.7 um. Each pair device is split into two halves in wells of their own, tied to its source, and the eight wells share one centroid. R1 and R2 units are interleaved in one array with dummies at its ends, and the tail units sit in one array with dummies. `signoff/vi_core.toml` holds the core to zero DRC errors in the kit's KLayout deck and in Magic's rules, to an LVS match, and to a systematic offset within 0.5 mV at every corner on its extraction. Every testbench of the macro simulates that extraction (parasitic capacitance only), with the rest of the circuit as transistor schematics. The drawn core is described in its own page (Drawn V/I core, in doc/).
 
 ![vi_core layout](doc/vi_core_layout.png)
+
+## Real-number model, logic testbench and flow
+
+`model/biltick_model.sv` models the converter, header, sinks, rings and tap buffers with real numbers and drives the real biltick_ctrl through its 22 taps. The signoff bench `model` fits its parameters at each corner to a DC transfer of the extracted converter and to the rings released at the five levels, compares its codes with five single conversions of the whole transistor circuit, and prints the model's full-code linearity and sine SNDR (Real-number model, in doc/). The bench `logic` runs a self-checking Verilator testbench of biltick_ctrl around the model and an Icarus reset test, and the bench `flow` runs the stock OpenROAD flow on biltick_ctrl for sky130hd and reads its slack and routing reports. Four planted faults (`tests/faults/`) are each caught in the whole run: a header replica feed drawn at a quarter width (row header_margin), a ring node load entered as 26 fF (row model_span), a window one cycle short (row logic_bench), and a header finger whose source the ra line of the drawn core no longer reaches (LVS of vi_core).
 
 ## Building and checking
 
@@ -118,8 +133,9 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 
 Every item below stands in `signoff/pending`, which `make test` prints, so the verdict of a whole run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-- Not built yet: the real-number model and its agreement with the transistors, the logic's own testbench and Icarus reset test, the OpenROAD flow of the logic, the planted circuit fault that moves a figure of the model, the planted logic fault, and the datasheet.
+- The model's SNDR over single conversions of a full-scale sine is 48.29 to 49.54 dB against the 8 bits (49.9 dB) that the project holds it to. A single conversion from held rings quantizes to floor(phase A) - floor(phase B), whose error is twice that of an ideal quantizer of the same step on average, so 8 bits need a span of about 361 codes. Three attempts with a smaller degeneration on the model level off near 50 dB at tt as the converter's third order grows (Real-number model, Quantization of single conversions).
+- A sleep pulse that rises and falls between two rising clock edges powers the analog down but leaves the sequencers' registers as they were, so ready returns without a wake-up sequence. sleep must stay high over at least one rising edge of clk until the sequencers take sleep asynchronously (Biltick datasheet, Operation, Sleep).
 - Over five mismatch samples of the wake testbench at tt, the tail current is 0.94 to 4.54 % from its settled value when the first window opens (0.09 % without mismatch), because the boost diode units settle on their own mismatched level. The wake-up time and the ring start hold in every sample (Mismatch record).
 - The stretch third harmonic at tt (-66 dBc) is missed by 0.9 dB on the extracted core (-65.11 dBc). The static third order of the converter is at its null for the present ratios, and none of p, q and x brings the loaded converter to -66 dBc.
 - Over ten mismatch samples of the linearity testbench at tt, the third harmonic reads -62.73 to -72.14 dBc, but in five samples the spectral floor stands less than 10 dB under it, so those figures are uncertain by a few dB (Mismatch records).
-- The whole run used 312 CPU-minutes on the machine of its run, against the 150 that the project holds it to; at that rate it would need about 156 minutes of two cores, more than the 120 minutes that CI may take.
+CPU_OPEN_PLACEHOLDER
