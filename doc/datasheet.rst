@@ -260,7 +260,7 @@ signoff's own tables label that mixed netlist "schematic".
 The model rows come from the real-number model, fitted at each corner to block simulations of that corner.
 n/a marks a corner at which a row is not judged.
 
-The figures of the table below come from the whole sign-off run of the macro, ``signoff run signoff/biltick.toml``, except where a footnote names a single testbench run.
+The figures of the table below come from the whole sign-off run of commit c31dc55 (``bash .ci/run`` in a clean clone on 2026-12-22, ``signoff run signoff/biltick.toml`` and ``signoff run signoff/vi_core.toml``).
 
 .. list-table:: Macro
    :header-rows: 1
@@ -353,7 +353,7 @@ The figures of the table below come from the whole sign-off run of the macro, ``
    * - V/I input-referred offset, sigma of 50 mismatch samples, untrimmed (mV)
      - vi_offset
      - at most 3
-     - |run|
+     - 2.377
      - n/a
      - n/a
      - extracted core
@@ -515,12 +515,6 @@ The figures of the table below come from the whole sign-off run of the macro, ``
 The logic and flow rows have no process corner and are listed under tt.
 The logic testbench and the reset test simulate the RTL, and one flow run times the kit's slow and fast Liberty libraries itself.
 
-.. [#power_down] From ``signoff sim signoff/biltick.toml power_down --corner tt -j 1``, run on 2026-12-22 with the cells and testbenches of commit b15c7dd.
-   That run read a power-down current of 5.0 nA at tt, where the row is not judged.
-
-.. [#wake] From ``signoff sim signoff/biltick.toml wake --corner tt -j 1``, run on 2026-12-22 with the cells and testbenches of commit b15c7dd.
-   The three codes at +FS read 158, 158 and 158.
-
 The drawn core is judged by its own sign-off run, ``signoff run signoff/vi_core.toml``, described in Drawn V/I core.
 
 .. list-table:: Drawn V/I core
@@ -537,31 +531,31 @@ The drawn core is judged by its own sign-off run, ``signoff run signoff/vi_core.
    * - Input offset of the core without mismatch, loaded by its bias, headers and held rings (mV)
      - offset_systematic
      - -0.5 to 0.5
-     - |run|
-     - |run|
-     - |run|
+     - 4.464e-08
+     - -4.592e-10
+     - -2.932e-09
      - extracted core
    * - DRC errors, the kit's KLayout deck and Magic's rules
      - check drc
      - 0
-     - |run|
+     - 0
      - n/a
      - n/a
      - layout
    * - LVS against the schematic
      - check lvs
      - match
-     - |run|
+     - match
      - n/a
      - n/a
      - layout
 
-.. |run| replace:: from the whole run
 
 Plots
 -----
 
 The plots other than the layout are made by ``python3 doc/plots.py --run build/signoff/biltick --out doc`` from the folder of the whole run, or one at a time by naming them (``python3 doc/plots.py --help`` lists them).
+Those in this datasheet were made from the whole run of commit c31dc55, whose figures the tables give.
 The PNG files are generated, and each caption names the record it was made from.
 The script needs matplotlib, and the timing plot needs Icarus Verilog.
 
@@ -591,7 +585,7 @@ The script needs matplotlib, and the timing plot needs Icarus Verilog.
 
    Wake-up at tt and +FS from the transistors, with one request before ready and one during each of the first two windows.
    The tail copy is the current of the sink-bias leg of the bias block, four tail units on vtail under a cascode on vcas, which follows both lines as the tails do.
-   The plot was made from the wake run of footnote [#wake]_ by ``python3 doc/plots.py --run RUN --out doc wake_up``, where RUN is that run's folder.
+   The plot was made from the wake run at tt of the whole run (record wake.txt).
 
 .. figure:: vi_core_layout.png
    :width: 100%

@@ -137,7 +137,7 @@ The first whole circuit was read with its records, and single testbenches were r
      - The whole run took 201 CPU-minutes, 59 of them in vi_offset's 41-point sweep over 50 samples.
      - Serious
      - vi_offset takes one Newton step from three DC points, because ``meas dc`` misses a crossing in the first interval of a sweep. conversion, wake and vi_linearity use KLU, wake makes three requests in place of four, and every deck states why its time step and length are what they are.
-     - The CPU time of every testbench at every corner in the whole sign-off run.
+     - The CPU time of every testbench at every corner in the whole sign-off run. The whole run of commit c31dc55, with the model testbench, the logic testbench, the flow and four planted faults, used 207 CPU-minutes (user and system time of ``.ci/run``), within the 230 that the project holds it to once the model is added.
    * - L7
      - lv_stress_v was the largest of ra, rb and vdd, which is vdd itself, and the sleep row ran at ff_hot alone although vhdr is highest at ss_cold.
      - Minor

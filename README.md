@@ -39,7 +39,7 @@ A single conversion starts from held rings. ring_run rises on the edge that take
 
 ## Results
 
-All figures below are from the whole sign-off run of commit 62cf01d, made by `.ci/run` in a clean clone on 2026-12-22 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, CI_TIME_PLACEHOLDER, verdicts SIGNOFF OPEN and SIGNOFF PASS). In every transistor testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". The model rows come from the real-number model, fitted at each corner to block simulations of that corner. Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C). The datasheet (doc/datasheet.rst) gives the same figures with the operating modes, timing and plots.
+All figures below are from the whole sign-off run of commit c31dc55, made by `.ci/run` in a clean clone on 2026-12-22 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, 51 minutes and 207 CPU-minutes on 8 cores, user and system time of `.ci/run`, verdicts SIGNOFF OPEN and SIGNOFF PASS). In every transistor testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". The model rows come from the real-number model, fitted at each corner to block simulations of that corner. Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C). The datasheet (doc/datasheet.rst) gives the same figures with the operating modes, timing and plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -111,7 +111,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 | `make flow` | The stock OpenROAD flow on biltick_ctrl for sky130hd into `build/flow` (the flow's own `make lvs` fails as installed and is left out) |
 | `python3 doc/plots.py --run build/signoff/biltick --out doc` | Redraws the datasheet's plots from the run folders of a whole run |
 
-`.ci/run` installs what the checks use and calls `make test`.
+`.ci/run` installs what the checks use and calls `make test`. The whole run of commit c31dc55 used 207 CPU-minutes (51 minutes on 8 cores), within the 230 that the project holds it to, so about 104 minutes of two cores at that machine's rate. The model testbench and its planted fault take about 80 of them, because the model's transistor reference repeats five single conversions at each corner.
 
 ## Layout of the repository
 
@@ -138,4 +138,3 @@ Every item below stands in `signoff/pending`, which `make test` prints, so the v
 - Over five mismatch samples of the wake testbench at tt, the tail current is 0.94 to 4.54 % from its settled value when the first window opens (0.09 % without mismatch), because the boost diode units settle on their own mismatched level. The wake-up time and the ring start hold in every sample (Mismatch record).
 - The stretch third harmonic at tt (-66 dBc) is missed by 0.9 dB on the extracted core (-65.11 dBc). The static third order of the converter is at its null for the present ratios, and none of p, q and x brings the loaded converter to -66 dBc.
 - Over ten mismatch samples of the linearity testbench at tt, the third harmonic reads -62.73 to -72.14 dBc, but in five samples the spectral floor stands less than 10 dB under it, so those figures are uncertain by a few dB (Mismatch records).
-CPU_OPEN_PLACEHOLDER
