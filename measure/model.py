@@ -22,7 +22,7 @@ RING_CURRENT = 8.5e-6
 # and half of the dac bridge's 100 ps edge, after which the path is the testbench's own
 RELEASE_DELAY = 62e-12
 
-# the ring top falls from its held level for some tens of ns after release, so the phase line is fitted later
+# the ring top moves from its held level for some tens of ns after release, so the phase line is fitted later
 FIT_START = 80e-9
 
 # held-release testbench
