@@ -176,7 +176,8 @@ The figures below are judged at three corners.
 Operation
 ---------
 
-Every control input is sampled on the rising edge of clk, and edges below are counted from the edge that opens a window (E0).
+start is sampled on the rising edge of clk, while rst_n and sleep are asynchronous and can change at any phase of clk.
+Edges below are counted from the edge that opens a window (E0).
 The timing diagram (figure below) shows one single conversion, a request during the rest, and one pair of back-to-back windows.
 
 Sleep
@@ -184,18 +185,19 @@ Sleep
 
 While sleep is high or rst_n is low, the bias is off, the iref path is open, the tap buffers' footers are off and ring_run is low.
 bias_en, bias_fast, ring_run and ready fall as soon as sleep rises, without waiting for a clock edge, and a window in progress ends without a code.
-The logic clears its sequence and any kept request on the next rising edge.
-sleep must therefore stay high over at least one rising edge of clk.
-A shorter pulse powers the analog down but leaves the logic's sequence as it was, so the macro returns with ready high and without its wake-up sequence.
-rst_n has no synchronizer, so it must be released clear of a rising edge.
+The logic clears its sequence and any kept request at the same moment, and rst_n also clears the code.
+rst_n and sleep each pass through a synchronizer of two flip-flops, which asserts at once and releases on the second rising edge after rst_n rises or sleep falls.
+Every register of the logic therefore leaves reset on one edge, and a sleep pulse of any width, even one between two rising edges, is followed by the whole wake-up sequence.
 
 Wake-up
 ~~~~~~~
 
-The first rising edge after sleep falls (W1) raises bias_en and bias_fast.
+Edges of the wake-up are counted from the first rising edge after sleep falls (W1).
+The synchronizer releases the logic on W2, and W3 raises bias_en and bias_fast.
 While bias_fast is high, boost legs drive each bias line toward its final voltage (Design review, First reading, R3).
-bias_fast falls on W31, and ready rises on W36.
-A request made before ready is kept, and its window opens on W37, so the first code comes about 1.2 us after sleep falls.
+bias_fast falls on W33, and ready rises on W38.
+A request made before ready is kept, and its window opens on W39, so the first code comes on W122, about 1.22 us after sleep falls.
+The same sequence follows the release of rst_n while sleep is low.
 The wake-up row holds that first code to within 2 LSB of the settled code.
 
 Single conversion
@@ -224,13 +226,13 @@ The repeat rows below hold single conversions only.
    * - Event
      - Edge
    * - bias_en and bias_fast rise
-     - W1, the first edge after sleep falls
+     - W3, W1 being the first edge after sleep falls
    * - bias_fast falls
-     - W31
+     - W33
    * - ready rises
-     - W36
+     - W38
    * - First window opens at the earliest
-     - W37
+     - W39
    * - accepted and ring_run rise
      - E0
    * - ring_run falls (single conversion)
@@ -562,7 +564,7 @@ The script needs matplotlib, and the timing plot needs Icarus Verilog.
 .. figure:: transfer.png
    :width: 100%
 
-   Transfer curve of the model over a ramp of 4096 levels across full scale at each corner, with the transistor codes at the five levels -FS, -FS/2, 0, +FS/2 and +FS (model testbench, records model_ramp.txt and model_levels.txt).
+   Transfer curve of the model over a ramp of 4096 levels across full scale at each corner, with the transistor codes at the five levels -FS, -FS/2, 0, +FS/2 and +FS (record model_ramp.txt of the testbench model_fullcode and model_levels.txt of the testbench model).
 
 .. figure:: dnl_inl.png
    :width: 100%

@@ -17,6 +17,12 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 30
+# Pins on met3 at the die's edge came within spacing of the VDD via stacks of
+# the grid's strap at the core's edge, which the router never cleared.
+export CORE_MARGIN = 3
 export PLACE_DENSITY = 0.55
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
+
+# recovery and removal report
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/async_checks.tcl

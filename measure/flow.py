@@ -3,6 +3,7 @@
 import json
 import math
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -11,6 +12,7 @@ from measure.records import RecordError, folder, run
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "flow" / "run_flow.sh"
 LOGS = pathlib.Path("logs") / "sky130hd" / "biltick_ctrl" / "base"
+REPORTS = pathlib.Path("reports") / "sky130hd" / "biltick_ctrl" / "base"
 
 # The flow's metrics give the worst slack over every corner it loaded (slow and fast).
 FIGURES = [
@@ -18,6 +20,11 @@ FIGURES = [
     ("hold_slack_ns", "6_report.json", "finish__timing__hold__ws"),
     ("route_violations", "5_2_route.json", "detailedroute__route__drc_errors"),
 ]
+
+# written by flow/async_checks.tcl, worst over both corners
+ASYNC_REPORT = "6_async_checks.rpt"
+ASYNC_FIGURES = ["recovery_slack_ns", "removal_slack_ns"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def read_metrics(path):
@@ -58,6 +65,31 @@ def figures(logs):
     return found
 
 
+def async_figures(reports):
+    """Worst recovery and removal slack of the synchronised resets, from the flow's own report."""
+    path = pathlib.Path(reports) / ASYNC_REPORT
+    if not path.is_file():
+        raise RecordError(f"{path}: no such report")
+    lines = path.read_text(errors="replace").splitlines()
+    found = {}
+    for figure in ASYNC_FIGURES:
+        pattern = re.compile(rf"{figure} = ({NUMBER})")
+        values = []
+        for number, line in enumerate(lines, start=1):
+            if not line.startswith(figure):
+                continue
+            match = pattern.fullmatch(line.strip())
+            if not match:
+                raise RecordError(f"{path}:{number}: unreadable line '{line[:80]}'")
+            values.append(float(match[1]))
+        if not values:
+            raise RecordError(f"{path}: no line '{figure} = N'")
+        if len(values) > 1:
+            raise RecordError(f"{path}: '{figure} = N' printed {len(values)} times")
+        found[figure] = values[0]
+    return found
+
+
 def run_flow(work):
     work.mkdir(parents=True, exist_ok=True)
     with open(work / "flow.log", "w") as log:
@@ -70,8 +102,11 @@ def main():
     work = pathlib.Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else folder()
     run_flow(work)
     found = figures(work / LOGS)
+    found.update(async_figures(work / REPORTS))
     print(f"setup_slack_ns = {found['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {found['hold_slack_ns']:.4f}")
+    print(f"recovery_slack_ns = {found['recovery_slack_ns']:.4f}")
+    print(f"removal_slack_ns = {found['removal_slack_ns']:.4f}")
     print(f"route_violations = {found['route_violations']}")
 
 

@@ -6,7 +6,6 @@ module biltick_accumulator #(
 ) (
     input  logic                        clk,
     input  logic                        rst_n,
-    input  logic                        sleep,
     input  logic signed [DELTA_BITS-1:0] delta,
     input  logic                        take,
     input  logic                        take_first,
@@ -39,7 +38,7 @@ module biltick_accumulator #(
             valid <= 1'b0;
         end else begin
             valid <= 1'b0;
-            if (!sleep && take) begin
+            if (take) begin
                 sum <= total;
                 if (take_last) begin
                     code  <= clipped;

@@ -23,6 +23,11 @@ module biltick_ctrl #(
     localparam int STEP_BITS  = $clog2(STAGES + 1);
     localparam int DELTA_BITS = STEP_BITS + 1;
 
+    logic [1:0]            reset_sync;
+    logic [1:0]            awake_sync;
+    logic                  reset_n;
+    logic                  sequence_rst_n;
+
     logic                  bias_on;
     logic                  bias_boost;
     logic                  settled;
@@ -35,15 +40,36 @@ module biltick_ctrl #(
     logic take_diff, take_diff_first, take_diff_last;
     logic take_delta, take_delta_first, take_delta_last;
 
-    // rst_n has no synchroniser here, so the host must release it clear of
-    // the rising clock edge.
+    // reset and sleep synchronisers
+    // Both assert at once and release on the second rising edge after rst_n
+    // rises or sleep falls. Every register then leaves reset on the same edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    always_ff @(posedge clk or posedge sleep) begin
+        if (sleep)
+            awake_sync <= '0;
+        else
+            awake_sync <= {awake_sync[0], 1'b1};
+    end
+
+    // The gate's inputs change only on their own assertion or just after a
+    // rising edge. A glitch on sequence_rst_n is therefore a short release
+    // with no clock edge inside it, which no register acts on.
+    assign reset_n        = reset_sync[1];
+    assign sequence_rst_n = reset_sync[1] && awake_sync[1];
+
+    // wake-up
     biltick_wake #(
         .N_FAST (N_FAST),
         .N_BIAS (N_BIAS)
     ) wake (
         .clk       (clk),
-        .rst_n     (rst_n),
-        .sleep     (sleep),
+        .rst_n     (sequence_rst_n),
         .bias_en   (bias_on),
         .bias_fast (bias_boost),
         .ready     (settled)
@@ -55,8 +81,7 @@ module biltick_ctrl #(
         .N_REST (N_REST)
     ) sequencer (
         .clk        (clk),
-        .rst_n      (rst_n),
-        .sleep      (sleep),
+        .rst_n      (sequence_rst_n),
         .start      (start),
         .ready      (settled),
         .ring_run   (running),
@@ -75,14 +100,14 @@ module biltick_ctrl #(
     // phase counts
     biltick_ring_count #(.STAGES(STAGES)) count_a (
         .clk   (clk),
-        .rst_n (rst_n),
+        .rst_n (reset_n),
         .taps  (taps_a),
         .steps (steps_a)
     );
 
     biltick_ring_count #(.STAGES(STAGES)) count_b (
         .clk   (clk),
-        .rst_n (rst_n),
+        .rst_n (reset_n),
         .taps  (taps_b),
         .steps (steps_b)
     );
@@ -92,9 +117,16 @@ module biltick_ctrl #(
     // through the second synchroniser stage and the delta register, so the sum
     // holds exactly the 80 differences from E0 to E80, which telescope to the
     // phase advanced since release. valid follows 3 cycles after E80.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            delta            <= '0;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            delta <= '0;
+        else
+            delta <= $signed({1'b0, steps_a}) - $signed({1'b0, steps_b});
+    end
+
+    // sleep drops a window's samples still in flight
+    always_ff @(posedge clk or negedge sequence_rst_n) begin
+        if (!sequence_rst_n) begin
             take_diff        <= 1'b0;
             take_diff_first  <= 1'b0;
             take_diff_last   <= 1'b0;
@@ -102,11 +134,10 @@ module biltick_ctrl #(
             take_delta_first <= 1'b0;
             take_delta_last  <= 1'b0;
         end else begin
-            delta            <= $signed({1'b0, steps_a}) - $signed({1'b0, steps_b});
-            take_diff        <= take_sample && !sleep;
+            take_diff        <= take_sample;
             take_diff_first  <= take_sample_first;
             take_diff_last   <= take_sample_last;
-            take_delta       <= take_diff && !sleep;
+            take_delta       <= take_diff;
             take_delta_first <= take_diff_first;
             take_delta_last  <= take_diff_last;
         end
@@ -120,8 +151,7 @@ module biltick_ctrl #(
         .DELTA_BITS (DELTA_BITS)
     ) accumulator (
         .clk        (clk),
-        .rst_n      (rst_n),
-        .sleep      (sleep),
+        .rst_n      (reset_n),
         .delta      (delta),
         .take       (take_delta),
         .take_first (take_delta_first),

@@ -4,7 +4,6 @@ module biltick_sequencer #(
 ) (
     input  logic clk,
     input  logic rst_n,
-    input  logic sleep,
     input  logic start,
     input  logic ready,
     output logic ring_run,
@@ -39,16 +38,6 @@ module biltick_sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            ring_run   <= 1'b0;
-            accepted   <= 1'b0;
-            take       <= 1'b0;
-            take_first <= 1'b0;
-            take_last  <= 1'b0;
-            cycle      <= '0;
-            rest       <= REST_BITS'(N_REST);
-            start_seen <= 1'b0;
-            pending    <= 1'b0;
-        end else if (sleep) begin
             ring_run   <= 1'b0;
             accepted   <= 1'b0;
             take       <= 1'b0;

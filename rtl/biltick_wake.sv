@@ -4,7 +4,6 @@ module biltick_wake #(
 ) (
     input  logic clk,
     input  logic rst_n,
-    input  logic sleep,
     output logic bias_en,
     output logic bias_fast,
     output logic ready
@@ -19,11 +18,6 @@ module biltick_wake #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            bias_en   <= 1'b0;
-            bias_fast <= 1'b0;
-            ready     <= 1'b0;
-            cycle     <= '0;
-        end else if (sleep) begin
             bias_en   <= 1'b0;
             bias_fast <= 1'b0;
             ready     <= 1'b0;

@@ -34,3 +34,29 @@ def test_slack_given_as_text_fails(tmp_path):
     (tmp_path / "5_2_route.json").write_text('{"detailedroute__route__drc_errors": 0}')
     with pytest.raises(RecordError, match="not a number"):
         flow.figures(tmp_path)
+
+
+def test_known_async_checks():
+    assert flow.async_figures(CASES / "flow_async_known") == {"recovery_slack_ns": 7.2622, "removal_slack_ns": 0.1159}
+
+
+def test_missing_removal_slack_fails():
+    with pytest.raises(RecordError, match="no line 'removal_slack_ns = N'"):
+        flow.async_figures(CASES / "flow_async_missing_removal")
+
+
+def test_garbled_recovery_slack_fails():
+    with pytest.raises(RecordError, match="unreadable line 'recovery_slack_ns"):
+        flow.async_figures(CASES / "flow_async_garbled")
+
+
+def test_missing_async_report_fails(tmp_path):
+    with pytest.raises(RecordError, match="6_async_checks.rpt: no such report"):
+        flow.async_figures(tmp_path)
+
+
+def test_async_slack_printed_twice_fails(tmp_path):
+    text = (CASES / "flow_async_known" / "6_async_checks.rpt").read_text()
+    (tmp_path / "6_async_checks.rpt").write_text(text + "removal_slack_ns = 0.5\n")
+    with pytest.raises(RecordError, match="printed 2 times"):
+        flow.async_figures(tmp_path)

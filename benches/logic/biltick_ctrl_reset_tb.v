@@ -3,7 +3,7 @@
 module biltick_ctrl_reset_tb;
 
     localparam real PERIOD = 10.0;
-    localparam int  OUTPUT_BITS = 16;
+    localparam int  WATCHED = 18;
     localparam int  RUN_CYCLES = 400;
     localparam [10:0] HELD = 11'b01010101010;
 
@@ -21,7 +21,7 @@ module biltick_ctrl_reset_tb;
     wire        bias_fast;
     wire        ring_run;
 
-    reg  [OUTPUT_BITS-1:0] seen_unknown;
+    reg  [WATCHED-1:0]     seen_unknown;
     reg                    checking;
     integer                unknowns;
     integer                bit_index;
@@ -47,7 +47,7 @@ module biltick_ctrl_reset_tb;
 
     // Each output bit is tested on its own. Icarus 13 gives $isunknown of a
     // concatenation of known bits as 1.
-    task automatic flag(input integer index, input value, input [8*12-1:0] name);
+    task automatic flag(input integer index, input value, input [8*14-1:0] name);
         begin
             if ((value ^ 1'b0) === 1'bx && !seen_unknown[index]) begin
                 seen_unknown[index] = 1'b1;
@@ -66,6 +66,8 @@ module biltick_ctrl_reset_tb;
             flag(13, bias_en, "bias_en");
             flag(14, bias_fast, "bias_fast");
             flag(15, ring_run, "ring_run");
+            flag(16, dut.reset_n, "reset_n");
+            flag(17, dut.sequence_rst_n, "sequence_rst_n");
         end
     endtask
 
@@ -136,10 +138,19 @@ module biltick_ctrl_reset_tb;
         repeat (2) @(negedge clk);
         start = 1'b0;
 
-        repeat (RUN_CYCLES - 72) @(negedge clk);
+        // a sleep pulse between two rising edges, then a wake-up and a request
+        repeat (160) @(negedge clk);
+        #2 sleep = 1'b1;
+        #3 sleep = 1'b0;
+        repeat (2) @(negedge clk);
+        start = 1'b1;
+        repeat (2) @(negedge clk);
+        start = 1'b0;
+
+        repeat (RUN_CYCLES - 236) @(negedge clk);
 
         unknowns = 0;
-        for (bit_index = 0; bit_index < OUTPUT_BITS; bit_index = bit_index + 1)
+        for (bit_index = 0; bit_index < WATCHED; bit_index = bit_index + 1)
             if (seen_unknown[bit_index])
                 unknowns = unknowns + 1;
         $display("reset_unknowns = %0d", unknowns);

@@ -1,5 +1,8 @@
 `timescale 1ns/1fs
 
+// delays by a variable phase, which is never zero
+/* verilator lint_off ZERODLY */
+
 module biltick_ctrl_tb;
 
     localparam int  WINDOW = 80;
@@ -7,18 +10,22 @@ module biltick_ctrl_tb;
     localparam int  N_BIAS = 35;
     localparam int  N_REST = 16;
     localparam int  LATENCY = 3;
+    localparam int  SYNC_STAGES = 2;
+    // edges from a release of rst_n or sleep to the edge that raises bias_en
+    localparam int  WAKE_DELAY = SYNC_STAGES + 1;
     localparam int  CODE_MAX = 511;
     localparam int  CODE_MIN = -512;
     localparam real PERIOD = 10.0;
     localparam int  CYCLE_LIMIT = 20000;
-    localparam int  CONVERSION_LIMIT = N_BIAS + N_REST + WINDOW + LATENCY + 20;
+    localparam int  CONVERSION_LIMIT = WAKE_DELAY + N_BIAS + N_REST + WINDOW + LATENCY + 20;
     localparam int  IDLE_LIMIT = 2 * CONVERSION_LIMIT;
     // a phase this close to a whole step at a sample edge can read either count
     localparam real STEP_TOLERANCE = 1e-6;
 
     typedef enum int {
         WAKE, READY, SIGN, SINGLE, BACK_TO_BACK, REQUEST_WINDOW, REQUEST_REST,
-        REQUEST_READY, ACCEPTED, SLEEP_ABORT, SATURATION, CASES
+        REQUEST_READY, ACCEPTED, SLEEP_ABORT, RESET_PHASE, SLEEP_PHASE, SLEEP_PULSE,
+        SATURATION, CASES
     } case_id;
 
     typedef struct {
@@ -81,7 +88,8 @@ module biltick_ctrl_tb;
     // failures by case
     string  case_names [CASES] = '{
         "wake", "ready", "sign", "single", "back_to_back", "request_window", "request_rest",
-        "request_ready", "accepted", "sleep_abort", "saturation"
+        "request_ready", "accepted", "sleep_abort", "reset_phase", "sleep_phase", "sleep_pulse",
+        "saturation"
     };
     int     case_failures [CASES];
     case_id current = WAKE;
@@ -119,6 +127,8 @@ module biltick_ctrl_tb;
     // Reference of the sequencing rules, stepped on every rising edge from
     // the bench's own inputs and the model's phases.
     int  edge_count = 0;
+    bit [SYNC_STAGES-1:0] reset_stages = '0;
+    bit [SYNC_STAGES-1:0] awake_stages = '0;
     int  wake_edge = -1;
     bit  start_before = 1'b0;
     bit  kept = 1'b0;
@@ -139,9 +149,40 @@ module biltick_ctrl_tb;
     valid_record  pending_valids [$];
     int           opened_edges [$];
 
+    // Reset and sleep clear the sequence at once. A code already out stays,
+    // and rst_n also clears the accumulator.
+    function automatic void clear_sequence(bit whole);
+        wake_edge     = -1;
+        start_before  = 1'b0;
+        kept          = 1'b0;
+        running       = 1'b0;
+        last_end      = -1000;
+        want_bias     = 1'b0;
+        want_fast     = 1'b0;
+        want_ready    = 1'b0;
+        want_run      = 1'b0;
+        want_accepted = 1'b0;
+        if (whole)
+            pending_valids.delete();
+        else
+            while (pending_valids.size() > 0 && pending_valids[pending_valids.size() - 1].due > edge_count)
+                void'(pending_valids.pop_back());
+    endfunction
+
+    always @(negedge rst_n) begin
+        reset_stages = '0;
+        clear_sequence(1'b1);
+    end
+
+    always @(posedge sleep) begin
+        awake_stages = '0;
+        clear_sequence(1'b0);
+    end
+
     always @(posedge clk) begin
         automatic real phase_a = model.phase_a_now();
         automatic real phase_b = model.phase_b_now();
+        automatic bit  held;
         automatic bit  ready_before;
         automatic bit  request;
         automatic bit  ending;
@@ -152,7 +193,12 @@ module biltick_ctrl_tb;
         edge_count++;
         want_accepted = 1'b0;
 
-        if (!rst_n || sleep) begin
+        // the synchronisers' state before this edge holds the sequence
+        held = !(reset_stages[SYNC_STAGES-1] && awake_stages[SYNC_STAGES-1]);
+        reset_stages = rst_n ? {reset_stages[SYNC_STAGES-2:0], 1'b1} : '0;
+        awake_stages = !sleep ? {awake_stages[SYNC_STAGES-2:0], 1'b1} : '0;
+
+        if (held) begin
             wake_edge    = -1;
             start_before = 1'b0;
             kept         = 1'b0;
@@ -215,6 +261,7 @@ module biltick_ctrl_tb;
     int accepted_edges [$];
     int codes_seen [$];
     int bias_rise_edge = -1;
+    int fast_rise_edge = -1;
     int fast_fall_edge = -1;
     int ready_rise_edge = -1;
     bit bias_last = 1'b0;
@@ -242,6 +289,8 @@ module biltick_ctrl_tb;
 
             if (bias_en === 1'b1 && !bias_last)
                 bias_rise_edge = edge_count;
+            if (bias_fast === 1'b1 && !fast_last)
+                fast_rise_edge = edge_count;
             if (bias_fast === 1'b0 && fast_last)
                 fast_fall_edge = edge_count;
             if (ready === 1'b1 && !ready_last)
@@ -333,12 +382,37 @@ module biltick_ctrl_tb;
     endtask
 
     task automatic wait_ready();
-        for (int cycle = 0; cycle < N_BIAS + 5; cycle++) begin
+        for (int cycle = 0; cycle < WAKE_DELAY + N_BIAS + 5; cycle++) begin
             @(negedge clk);
             if (want_ready)
                 return;
         end
         fail("reference never became ready");
+    endtask
+
+    // A release at any phase between edge mark and the next must raise
+    // bias_en and bias_fast on the third edge after it, and the rest of the
+    // wake-up follows from there.
+    task automatic check_wake(int mark, string what);
+        while (edge_count < mark + WAKE_DELAY + N_BIAS + 1)
+            @(negedge clk);
+        expect_equal($sformatf("bias_en rising edge after %s", what), bias_rise_edge - mark, WAKE_DELAY);
+        expect_equal($sformatf("bias_fast rising edge after %s", what), fast_rise_edge - mark, WAKE_DELAY);
+        expect_equal($sformatf("bias_fast falling edge after %s", what), fast_fall_edge - mark, WAKE_DELAY + N_FAST);
+        expect_equal($sformatf("ready rising edge after %s", what), ready_rise_edge - mark, WAKE_DELAY + N_BIAS);
+        if (ready !== 1'b1 || bias_en !== 1'b1 || bias_fast !== 1'b0)
+            fail($sformatf("after %s: ready %b bias_en %b bias_fast %b", what, ready, bias_en, bias_fast));
+    endtask
+
+    function automatic void expect_down(string when);
+        if (bias_en !== 1'b0 || bias_fast !== 1'b0 || ready !== 1'b0 || ring_run !== 1'b0 || accepted !== 1'b0)
+            fail($sformatf("%s: bias_en %b bias_fast %b ready %b ring_run %b accepted %b",
+                           when, bias_en, bias_fast, ready, ring_run, accepted));
+    endfunction
+
+    task automatic after_edge(real phase);
+        @(posedge clk);
+        #(phase);
     endtask
 
     function automatic int edges_since(int list [$], int first);
@@ -365,6 +439,13 @@ module biltick_ctrl_tb;
         int    accepted_before;
         int    windows_before;
         static real levels [7] = '{-0.2, -0.1, -0.05, 0.0, 0.03, 0.11, 0.2};
+        // ns after a rising edge, from 1 ps after it to 1 ps before the next
+        static real phases [10] = '{0.001, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.5, 9.0, 9.999};
+        // start (ns after a rising edge) and width (ns) of short sleep pulses
+        static real pulses [10][2] = '{
+            '{0.001, 0.002}, '{0.5, 0.1}, '{1.0, 3.0}, '{2.0, 7.5}, '{4.0, 5.0}, '{6.0, 3.998},
+            '{0.001, 9.998}, '{7.0, 5.0}, '{9.5, 1.0}, '{9.999, 0.002}
+        };
         window_record record;
 
         if (!$value$plusargs("cases=%s", cases_folder))
@@ -373,10 +454,12 @@ module biltick_ctrl_tb;
         // reset, then wake with sleep low
         cycles(5);
         rst_n = 1'b1;
+        mark = edge_count;
         checking = 1'b1;
 
         current = WAKE;
-        cycles(N_BIAS + 10);
+        check_wake(mark, "rst_n rose");
+        cycles(10);
         expect_equal("bias_en rising edge after wake", bias_rise_edge - wake_edge, 0);
         expect_equal("bias_fast falling edge after wake", fast_fall_edge - wake_edge, N_FAST);
         expect_equal("ready rising edge after wake", ready_rise_edge - wake_edge, N_BIAS);
@@ -395,7 +478,7 @@ module biltick_ctrl_tb;
         sleep = 1'b0;
         mark = edge_count;
         cycles(N_BIAS + 5);
-        expect_equal("ready rising edge after sleep fell", ready_rise_edge - mark, N_BIAS + 1);
+        expect_equal("ready rising edge after sleep fell", ready_rise_edge - mark, WAKE_DELAY + N_BIAS);
 
         current = SIGN;
         convert(0.1, found);
@@ -487,7 +570,7 @@ module biltick_ctrl_tb;
         pulse_start();
         wait_valid(found);
         expect_equal("accepted pulses", accepted_count - accepted_before, 1);
-        expect_equal("edge of the window requested before ready", accepted_edges[accepted_edges.size() - 1], mark + N_BIAS + 1);
+        expect_equal("edge of the window requested before ready", accepted_edges[accepted_edges.size() - 1], mark + WAKE_DELAY + N_BIAS);
 
         // accepted against the windows that the rules open
         current = ACCEPTED;
@@ -533,6 +616,83 @@ module biltick_ctrl_tb;
         start = 1'b0;
         wait_valid(found);
         expect_equal("valids after waking", valid_count - valids_before, 1);
+
+        // rst_n released at phases across one period, each then a wake-up and a code
+        current = RESET_PHASE;
+        foreach (phases[index]) begin
+            wait_idle();
+            @(negedge clk);
+            rst_n = 1'b0;
+            #0.001;
+            expect_down("1 ps after rst_n fell");
+            if (valid !== 1'b0)
+                fail("valid high 1 ps after rst_n fell");
+            cycles(3);
+            after_edge(phases[index]);
+            rst_n = 1'b1;
+            mark = edge_count;
+            check_wake(mark, $sformatf("rst_n rose %0.3f ns after an edge", phases[index]));
+            convert(levels[index % $size(levels)], found);
+        end
+
+        // sleep released at phases across one period
+        current = SLEEP_PHASE;
+        foreach (phases[index]) begin
+            wait_idle();
+            @(negedge clk);
+            sleep = 1'b1;
+            #0.001;
+            expect_down("1 ps after sleep rose");
+            cycles(3);
+            after_edge(phases[index]);
+            sleep = 1'b0;
+            mark = edge_count;
+            check_wake(mark, $sformatf("sleep fell %0.3f ns after an edge", phases[index]));
+            convert(levels[(index + 3) % $size(levels)], found);
+        end
+
+        // Sleep pulses shorter than a cycle, the first seven wholly between two
+        // rising edges, each while idle, during a window or during the boost.
+        current = SLEEP_PULSE;
+        foreach (pulses[index]) begin
+            automatic real   begin_at = pulses[index][0];
+            automatic real   width = pulses[index][1];
+            automatic string what = $sformatf("a sleep pulse of %0.3f ns from %0.3f ns after an edge", width, begin_at);
+            wait_idle();
+            valids_before = valid_count;
+            windows_before = windows.size();
+            case (index % 3)
+                1: begin
+                    @(negedge clk);
+                    vd = levels[index % $size(levels)];
+                    pulse_start();
+                    cycles(WINDOW / 2);
+                end
+                2: begin
+                    @(negedge clk);
+                    sleep = 1'b1;
+                    cycles(2);
+                    sleep = 1'b0;
+                    cycles(WAKE_DELAY + N_FAST / 2);
+                    if (bias_fast !== 1'b1)
+                        fail("bias_fast low in the boost before the pulse");
+                end
+                default: ;
+            endcase
+            after_edge(begin_at);
+            sleep = 1'b1;
+            #(width / 4);
+            expect_down({"inside ", what});
+            #(width * 3 / 4);
+            sleep = 1'b0;
+            mark = edge_count;
+            #0.0005;
+            expect_down({"0.5 ps after ", what});
+            check_wake(mark, what);
+            expect_equal({"windows finished after ", what}, windows.size() - windows_before, 0);
+            expect_equal({"valids after ", what}, valid_count - valids_before, 0);
+            convert(levels[(index + 5) % $size(levels)], found);
+        end
 
         current = SATURATION;
         wait_idle();
