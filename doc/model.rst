@@ -3,7 +3,8 @@ Real-number model
 
 The real-number model, model/biltick_model.sv, stands in for the analog part of Biltick (converter, header, sinks, rings and tap buffers) and drives the real biltick_ctrl through the 22 taps, so every model code comes through the same logic as a transistor code.
 It is synthesis-free SystemVerilog with real numbers and runs in Verilator and in Icarus.
-Its parameters are fitted at each corner to block simulations that the model testbench runs itself, and the same testbench compares the model with the transistors at the five levels of the conversion testbench.
+Its parameters are fitted at each corner to block simulations that the model testbenches run themselves.
+The model is compared with the transistors at the five levels of the conversion testbench, and no fit uses those levels.
 
 Equations
 ---------
@@ -43,10 +44,34 @@ Each ring has its own frequency and start delay, so ring mismatch is carried.
 The phase is integrated exactly over any change of input, and each tap toggles at the time its step is reached, to the simulator's resolution.
 A single conversion therefore reads floor(phase A) - floor(phase B) at the window's last sample edge, as the transistors do.
 
+Testbenches
+-----------
+
+Two signoff testbenches run the same fit from one module, measure/model.py, and differ in what follows it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Command
+     - After the fit
+     - Rows
+   * - model
+     - ``python3 -m measure.model agreement``
+     - the model at the five comparison levels, then the transistor reference at the same levels
+     - model_agreement
+   * - model_fullcode
+     - ``python3 -m measure.model fullcode``
+     - the model's ramp of 4096 levels and its sine, no transistor reference
+     - model_span, model_inl_full, model_sndr
+
+Both simulate the extracted vi_core and the transistor schematics of every other block at the corner.
+The transistor reference takes most of the time of the model testbench (22 against 6.5 minutes of one core for model_fullcode, single runs at tt on 2026-12-22 with every core of the machine busy), so the planted fault circuit_ring_load, which row model_span catches, runs model_fullcode alone.
+
 Parameters
 ----------
 
-The model testbench (signoff bench model, ``python3 -m measure.model``) runs three ngspice decks at the corner, on the extracted vi_core and the transistor schematics of every other block:
+The fit runs two ngspice decks at the corner, and the model testbench runs a third for the comparison:
 
 .. list-table::
    :header-rows: 1
@@ -55,25 +80,50 @@ The model testbench (signoff bench model, ``python3 -m measure.model``) runs thr
      - Circuit and stimulus
      - Parameters
    * - model/vi_transfer.sp
-     - converter with its header and sinks, bias block, held rings with their tap buffers; DC sweep of vd over full scale in 21 points at 0.7 V common mode
-     - g0 to g3 of each ring, a cubic least-squares fit of the current into each ring top
+     - converter with its header and sinks, bias block, held rings with their tap buffers; DC sweep of vd from -0.235 to 0.235 V in 10 mV steps (48 points) at 0.7 V common mode
+     - g0 to g3 of each ring, a cubic least-squares fit of the current into each ring top over the whole sweep
    * - model/ring_release.sp
-     - whole analog part, rings released from the held operating point at each of the five levels, 250 ns recorded
+     - whole analog part, rings released from the held operating point at each of the six fit levels, 250 ns recorded
      - f0 to f2 and d0, d1 of each ring, from a line through each ring's tap steps 80 to 255 ns after release, fitted against the converter current of that level; the held tap word
    * - model/reference.sp
-     - whole circuit with the logic through d_cosim, five single conversions from -FS to +FS as in the conversion testbench
+     - whole circuit with the logic through d_cosim, five single conversions at the comparison levels as in the conversion testbench
      - none; the transistor codes that the model is compared with
 
 release_delay is 62 ps, the path from the clock edge through the input bridge, the logic and half the output bridge's edge, after which the path to the rings is the testbench's own kit buffer in both decks.
 bias_tau is 0 in the fitted files, because every window of the records opens on a settled bias.
 
-The frequency is fitted against the DC transfer's current at each level, not against the ring's mean current while running, which is 0.1 to 0.5 % lower.
+The frequency is fitted against the converter current that the cubic gives at each level, not against the ring's mean current while running, which is 0.1 to 0.5 % lower.
 The model's current equation cannot see that difference, so it is kept inside the ring's own fit (failure note "Ring frequency fitted against the running current").
+
+Fit and comparison levels
+-------------------------
+
+The comparison levels are -0.2, -0.1, 0, 0.1 and 0.2 V (-FS to +FS), the levels of the conversion testbench and of model/reference.sp.
+They are held out of the fit, so row model_agreement judges the model between its fit points and not its residual at them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit
+     - Levels (V)
+     - Placement
+   * - ring release
+     - -0.225, -0.15, -0.05, 0.05, 0.15, 0.225
+     - the inner four midway between comparison levels, the outer two 25 mV beyond full scale, so the ring currents at -FS and +FS are interpolated
+   * - DC transfer
+     - -0.235 to 0.235 in 10 mV steps
+     - every point 5 mV off a comparison level, the ends 10 mV beyond the outer fit levels
+
+Outer fit levels of -0.25 and 0.25 V were tried first. They widen the current range of the frequency's quadratic, whose largest residual at tt was then 0.11 % against 0.065 % with the present levels (model_fullcode at tt, 2026-12-22).
+
+The fit levels are read from the foreach line of model/ring_release.sp.
+Every run checks the placement and fails when a fit level or a sweep point lies within 1 mV of a comparison level, when the fit levels do not reach beyond full scale at both ends, or when the sweep does not reach the outer fit levels.
+Both testbenches print the two lists (lines ``fit levels:`` and ``comparison levels:``) and write them as comments at the head of model_params.txt.
 
 Figures
 -------
 
-The testbench prints these figures at every corner:
+The testbenches print these figures at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -82,25 +132,33 @@ The testbench prints these figures at every corner:
      - Meaning
      - Row
    * - model.error_lsb
-     - largest difference between model and transistor codes at the five levels
+     - largest difference between model and transistor codes at the five comparison levels
      - model_agreement, at most 2 LSB
-   * - model.span_codes
+   * - model_fullcode.span_codes
      - last minus first code of a ramp of 4096 levels from -FS to +FS
      - model_span, at least 256 codes
-   * - model.inl_full_lsb, model.dnl_full_lsb, model.missing_codes
+   * - model_fullcode.inl_full_lsb, model_fullcode.dnl_full_lsb, model_fullcode.missing_codes
      - code-density linearity over the same ramp, end codes left out, INL from the line through the end points
      - model_inl_full, at most 2 LSB
-   * - model.sndr_db, model.enob_bits
+   * - model_fullcode.sndr_db, model_fullcode.enob_bits
      - 1024 single conversions of a coherent full-scale sine (101 periods, one conversion every 100 cycles), unwindowed FFT, everything but DC and the tone counted as noise and distortion
      - model_sndr, at least 49.9 dB
+   * - vi_fit_residual_a_na, vi_fit_residual_b_na
+     - largest residual of each ring's current cubic over the DC sweep
+     - none
+   * - ring_a_frequency_residual_ppm, ring_a_delay_residual_ps (and ring B)
+     - largest residual of each ring's frequency quadratic (relative) and start-delay line at the fit levels
+     - none
 
-Every figure of the ramp and the sine comes from the model alone.
-The run folder keeps model_params.txt, model_levels.txt (transistor and model codes and the transistor phase difference at each level), model_ramp.txt and model_sine.txt.
+The fit figures are printed by both testbenches, and every figure of the ramp and the sine comes from the model alone.
+Both run folders keep model_params.txt and model_fit.txt (each ring's converter current, frequency, start delay and running current at each fit level).
+The folder of model also keeps model_levels.txt (transistor and model codes and the transistor phase difference at each comparison level), and that of model_fullcode keeps model_ramp.txt and model_sine.txt.
 
 Results
 -------
 
 The whole sign-off run of commit c31dc55 (``bash .ci/run`` in a clean clone, 2026-12-22) gave the figures below; the run of commit 62cf01d before it gave the same.
+Both fitted the rings at the comparison levels themselves, and the full-code figures were then printed by the bench model.
 
 .. list-table::
    :header-rows: 1
@@ -144,6 +202,56 @@ The whole sign-off run of commit c31dc55 (``bash .ci/run`` in a clean clone, 202
 
 Every missing code is a place where both rings cross a whole step at the same input, so the code steps by 2 there.
 The model's phases at +FS at tt are 442.06 and 284.81 steps against the transistors' 442.13 and 284.82, and the largest code difference comes from the faster ring at ss_cold and ff_hot, whose frequency over the first 250 ns after release is up to 0.2 % under its frequency over a whole window (failure note "Longer ring release record fitted worse").
+
+Held-out fit at tt
+~~~~~~~~~~~~~~~~~~
+
+No whole run has been made with the held-out fit yet.
+Single runs at tt on 2026-12-22 (``signoff sim`` of the bench model before the fit levels were moved, and of model and model_fullcode after) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fit at the comparison levels
+     - Held-out fit
+   * - Transistor codes, -FS to +FS
+     - -158 -79 0 79 158
+     - -158 -79 0 79 158
+   * - Model codes, -FS to +FS
+     - -158 -79 0 79 158
+     - -158 -79 0 79 158
+   * - model.error_lsb
+     - 0
+     - 0
+   * - span_codes
+     - 316
+     - 316
+   * - inl_full_lsb
+     - 0.77
+     - 0.61
+   * - dnl_full_lsb, missing_codes
+     - 1.00, 6
+     - 1.00, 5
+   * - sndr_db (enob_bits)
+     - 48.29 (7.73)
+     - 48.62 (7.78)
+   * - Largest residual of the cubic fit of a ring current (nA)
+     - 0.029
+     - 0.096
+   * - Largest residual of a ring's frequency quadratic and start-delay line at its fit levels
+     - 0.044 %, 141 ps
+     - 0.065 %, 129 ps
+
+The first run did not print the residuals of its ring fit, so they were computed afterwards from its records.
+The held-out fit meets its own points less closely, because its levels span a wider current range, and the codes still agree at every comparison level.
+
+The first run's ring release records at the comparison levels show how far the ring equations stray between fit points.
+Against them the held-out fit's frequency departs by up to 0.068 % and its start delay by up to 127 ps, which over a window moves the phase difference by an estimated 0.36 LSB at -FS/2 and +FS/2 and 0.10 LSB at -FS and +FS.
+The quadratic frequency and the linear start delay are kept, because the codes agree, but a model held to closer agreement would need a cubic frequency or a quadratic delay in the ring current.
+
+The model's full-code figures move with the fit levels.
+At tt the SNDR read 48.29 dB with the rings fitted at the comparison levels, 48.96 dB with outer fit levels at -0.25 and 0.25 V and 48.62 dB with the present levels, so the model's SNDR carries some tenths of a dB from the fit alone.
 
 
 Quantization of single conversions
@@ -202,7 +310,7 @@ The drawn core keeps 50 kohm.
 Records outside CI
 ------------------
 
-``make model_records`` runs the ramp and the sine on the parameter files of the last whole run (build/signoff/biltick/spec/model/CORNER/model_params.txt), nominal and over 20 draws of ring mismatch with fixed seeds (1 to 20).
+``make model_records`` runs the ramp and the sine on the parameter files of the last whole run (build/signoff/biltick/spec/model_fullcode/CORNER/model_params.txt), nominal and over 20 draws of ring mismatch with fixed seeds (1 to 20).
 Each draw sets ring_a_scale and ring_b_scale to 1 plus a normal draw of sigma 0.36 % and 0.33 %, the sigmas of ring A and ring B at 8.5 uA in the mismatch record (Mismatch records, Ring pair).
 
 The records below were made on 2026-12-22 by ``make model_records`` on the parameter files of the whole run of commit c31dc55 (63 runs, about 3.7 minutes of CPU time on two processes).

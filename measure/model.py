@@ -1,5 +1,7 @@
-"""Model testbench: block simulations at one corner, the real-number model fitted to them, and the transistors at five levels."""
+"""Model testbench: block simulations at one corner, the real-number model fitted to them, and either the
+model's own full-code records or the transistors at the five comparison levels."""
 
+import argparse
 import os
 import pathlib
 import re
@@ -15,8 +17,12 @@ from measure.records import RecordError, column, environment, read
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model"
 STEPS_PER_PERIOD = 2 * phase.STAGES
-LEVELS = (-0.2, -0.1, 0.0, 0.1, 0.2)
 RING_CURRENT = 8.5e-6
+
+# levels of the transistor reference, never used by a fit
+COMPARISON_LEVELS = (-0.2, -0.1, 0.0, 0.1, 0.2)
+HELD_OUT_V = 1e-3
+LEAST_SWEEP_POINTS = 20
 
 # the window's first sample edge reaches the rings through the adc bridge (2 ps), the logic (10 ps)
 # and half of the dac bridge's 100 ps edge, after which the path is the testbench's own
@@ -27,6 +33,7 @@ FIT_START = 80e-9
 
 # held-release testbench
 RELEASE_SOURCE = "ring_run_source"
+RELEASE_DECK = DECKS / "ring_release.sp"
 
 
 def deck(template, header, netlist):
@@ -67,21 +74,64 @@ def simulate(name, folder, header, netlist):
         raise RecordError(f"{name}: ngspice failed (exit {result.returncode}), see {log}")
 
 
+# fit levels
+
+def held_out(levels, what):
+    """Refuses a fit level that lies at a comparison level."""
+    for level in levels:
+        near = [target for target in COMPARISON_LEVELS if abs(level - target) < HELD_OUT_V]
+        if near:
+            raise RecordError(f"{what}: {level:g} V lies within {HELD_OUT_V * 1e3:g} mV of the comparison level "
+                              f"{near[0]:g} V")
+
+
+def fit_levels(path=RELEASE_DECK):
+    """Levels of the ring release deck as (text, volts), from its foreach line.
+
+    The text names each record (ring_release_TEXT.txt) exactly as ngspice writes it.
+    """
+    lines = [line.split() for line in pathlib.Path(path).read_text().splitlines()]
+    found = [words[2:] for words in lines if words[:2] == ["foreach", "level"]]
+    if len(found) != 1:
+        raise RecordError(f"{path}: {len(found)} 'foreach level' lines, one expected")
+    try:
+        levels = [(text, float(text)) for text in found[0]]
+    except ValueError:
+        raise RecordError(f"{path}: a level of '{' '.join(found[0])}' is not a number") from None
+    values = [value for _, value in levels]
+    if len(levels) < 4:
+        raise RecordError(f"{path}: {len(levels)} levels, at least 4 for a quadratic with a residual")
+    if min(values) >= min(COMPARISON_LEVELS) or max(values) <= max(COMPARISON_LEVELS):
+        raise RecordError(f"{path}: levels {values} do not reach beyond full scale at both ends")
+    held_out(values, pathlib.Path(path).name)
+    return levels
+
+
+def level_list(levels):
+    return " ".join(f"{level:g}" for level in levels)
+
+
 # converter
 
-def converter(folder):
-    """Cubic fit of the current into each ring top over full scale, from the DC transfer with held rings."""
+def converter(folder, levels):
+    """Cubic fit of the current into each ring top against vd, from the DC transfer with held rings.
+
+    The sweep must keep clear of the comparison levels and reach the fit levels at both ends.
+    """
     record = read(folder / "vi_transfer.txt")
     scale = next(iter(record))
     vd = record[scale]
-    inside = numpy.abs(vd) <= max(LEVELS) + 1e-9
-    if numpy.count_nonzero(inside) < 20:
-        raise RecordError(f"vi_transfer: {numpy.count_nonzero(inside)} points within full scale")
+    held_out(vd, "vi_transfer")
+    if vd.min() > min(levels) + 1e-9 or vd.max() < max(levels) - 1e-9:
+        raise RecordError(f"vi_transfer: the sweep from {vd.min():g} to {vd.max():g} V does not reach the fit levels "
+                          f"{level_list(levels)}")
+    if len(vd) < LEAST_SWEEP_POINTS:
+        raise RecordError(f"vi_transfer: {len(vd)} points, at least {LEAST_SWEEP_POINTS} needed")
     fits = {}
     for ring in "ab":
         current = -column(record, f"xvi:r{ring}#branch")
-        coefficients = numpy.polynomial.polynomial.polyfit(vd[inside], current[inside], 3)
-        residual = current[inside] - numpy.polynomial.polynomial.polyval(vd[inside], coefficients)
+        coefficients = numpy.polynomial.polynomial.polyfit(vd, current, 3)
+        residual = current - numpy.polynomial.polynomial.polyval(vd, coefficients)
         fits[ring] = (coefficients, float(numpy.max(numpy.abs(residual))))
     return fits
 
@@ -122,17 +172,17 @@ def held_pattern(record, ring, supply):
     return sum(int(column(record, f"t{ring}{stage}")[0] > supply / 2) << stage for stage in range(phase.STAGES))
 
 
-def rings(folder, supply, vi):
-    """Per ring: frequency, start delay, converter current and running current at each level, and the held tap word.
+def rings(folder, supply, vi, levels):
+    """Per ring: frequency, start delay, converter current and running current at each fit level, and the held tap word.
 
-    The converter current is the DC transfer's at the level. A running ring draws 0.1 to 0.5 % less on
+    The converter current is the cubic's at the level. A running ring draws 0.1 to 0.5 % less on
     average than the held ring of the DC transfer, and fitting against the DC current keeps that
     difference inside the ring's own fit, where the model's current equation cannot see it.
     """
     found = {"a": [], "b": []}
     held = {}
-    for level in LEVELS:
-        record = read(folder / f"ring_release_{level:g}.txt")
+    for text, level in levels:
+        record = read(folder / f"ring_release_{text}.txt")
         for ring in "ab":
             frequency, delay, running = release_line(record, ring, supply)
             found[ring].append((frequency, delay, ring_current(vi, ring, level), running))
@@ -140,61 +190,87 @@ def rings(folder, supply, vi):
     return found, held
 
 
+def ring_fit(current, frequency, delay):
+    """Frequency quadratic and delay line in i - i0, with their largest residuals (relative, s)."""
+    offset = numpy.asarray(current) - RING_CURRENT
+    frequency = numpy.asarray(frequency)
+    delay = numpy.asarray(delay)
+    f2, f1, f0 = numpy.polyfit(offset, frequency, 2)
+    d1, d0 = numpy.polyfit(offset, delay, 1)
+    frequency_residual = numpy.max(numpy.abs(frequency / numpy.polyval((f2, f1, f0), offset) - 1))
+    delay_residual = numpy.max(numpy.abs(delay - numpy.polyval((d1, d0), offset)))
+    return (f0, f1, f2, d0, d1), float(frequency_residual), float(delay_residual)
+
+
 # parameters
 
 def parameters(vi, ring_table, held):
+    """Model parameters and, per ring, the largest residuals of its frequency and delay fits."""
     values = {"ring_i0": RING_CURRENT, "release_delay": RELEASE_DELAY, "bias_tau": 0.0}
+    residuals = {}
     for ring in "ab":
         for order, coefficient in enumerate(vi[ring][0]):
             values[f"vi_{ring}_g{order}"] = float(coefficient)
-        frequency, delay, current, _ = (numpy.array(column) for column in zip(*ring_table[ring]))
-        offset = current - RING_CURRENT
-        f2, f1, f0 = numpy.polyfit(offset, frequency, 2)
-        d1, d0 = numpy.polyfit(offset, delay, 1)
+        frequency, delay, current, _ = zip(*ring_table[ring])
+        (f0, f1, f2, d0, d1), frequency_residual, delay_residual = ring_fit(current, frequency, delay)
         values.update({f"ring_{ring}_f0": f0, f"ring_{ring}_f1": f1, f"ring_{ring}_f2": f2,
                        f"ring_{ring}_d0": d0, f"ring_{ring}_d1": d1, f"ring_{ring}_scale": 1.0,
                        f"hold_{ring}": held[ring]})
-    return values
+        residuals[ring] = (frequency_residual, delay_residual)
+    return values, residuals
 
 
-def write_parameters(path, values, corner):
-    lines = [f"# model parameters at {corner}, written by measure/model.py from the block simulations of its run"]
+def write_parameters(path, values, corner, levels):
+    lines = [f"# model parameters at {corner}, written by measure/model.py from the block simulations of its run",
+             f"# fit levels: {level_list(levels)} V",
+             f"# comparison levels: {level_list(COMPARISON_LEVELS)} V"]
     for name, value in values.items():
         lines.append(f"{name} {value}" if isinstance(value, int) else f"{name} {value:.9e}")
     path.write_text("\n".join(lines) + "\n")
 
 
-# transistors at five levels
-
-def reference_codes(folder, supply):
-    found = code_reader.decode(read(folder / "reference.txt"), supply)
-    if len(found) != len(LEVELS):
-        raise RecordError(f"reference: {len(found)} codes, {len(LEVELS)} expected")
-    phases = phase.ring_phases(read(folder / "reference_taps.txt"), supply)
-    return [code for _, code in found], [a - b for a, b in phases]
+def write_ring_table(path, levels, ring_table):
+    with open(path, "w") as table:
+        table.write("level_v ring current_a frequency_hz delay_s running_current_a\n")
+        for ring in "ab":
+            for level, (frequency, delay, current, running) in zip(levels, ring_table[ring]):
+                table.write(f"{level:g} {ring} {current:.6e} {frequency:.9e} {delay:.6e} {running:.6e}\n")
 
 
-def main():
-    folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    corner = environment("SIGNOFF_CORNER")
-    supply = float(environment("SIGNOFF_VDD"))
-
-    # block simulations
+def fit(folder, header, netlist, corner, supply):
+    """Block simulations and the fit; returns the parameter file and the fit figures."""
     simulate("vi_transfer", folder, header, netlist)
     simulate("ring_release", folder, header, netlist)
-    vi = converter(folder)
-    ring_table, held = rings(folder, supply, vi)
-    values = parameters(vi, ring_table, held)
-    params = folder / "model_params.txt"
-    write_parameters(params, values, corner)
+    levels = fit_levels()
+    values = [value for _, value in levels]
+    vi = converter(folder, values)
+    ring_table, held = rings(folder, supply, vi, levels)
+    params, residuals = parameters(vi, ring_table, held)
+    path = folder / "model_params.txt"
+    write_parameters(path, params, corner, values)
+    write_ring_table(folder / "model_fit.txt", values, ring_table)
+    print(f"fit levels: {level_list(values)} V")
+    print(f"comparison levels: {level_list(COMPARISON_LEVELS)} V")
 
-    # model
+    figures = {}
+    for ring in "ab":
+        figures[f"vi_fit_residual_{ring}_na"] = vi[ring][1] * 1e9
+        figures[f"ring_{ring}_frequency_residual_ppm"] = residuals[ring][0] * 1e6
+        figures[f"ring_{ring}_delay_residual_ps"] = residuals[ring][1] * 1e12
+    return path, figures
+
+
+def built_model(folder):
     model_folder = folder / "model_sim"
     model_folder.mkdir(exist_ok=True)
     model_sim.build(model_folder)
-    model_levels = model_sim.run(model_folder, params, "levels")
+    return model_folder
+
+
+# full code, model alone
+
+def full_code(folder, params):
+    model_folder = built_model(folder)
     ramp_levels = model_sim.ramp_levels()
     ramp = model_sim.run(model_folder, params, "ramp")
     sine_cycles = model_sim.sine_cycles(model_sim.SINE_COUNT)
@@ -207,30 +283,59 @@ def main():
         table.writelines(f"{code}\n" for code in sine)
     ramp_figures = fullcode.ramp_figures(ramp_levels, ramp)
     sine_figures = fullcode.sine_figures(sine, sine_cycles)
-
-    # transistors
-    simulate("reference", folder, header, netlist)
-    transistor_levels, transistor_phases = reference_codes(folder, supply)
-
-    errors = [abs(model - transistor) for model, transistor in zip(model_levels, transistor_levels)]
-    with open(folder / "model_levels.txt", "w") as table:
-        table.write("level_v transistor_code model_code transistor_phase_lsb\n")
-        for level, transistor, model, steps in zip(LEVELS, transistor_levels, model_levels, transistor_phases):
-            table.write(f"{level:g} {transistor} {model} {steps:.4f}\n")
-
-    figures = {
-        "error_lsb": max(errors),
-        "sndr_db": sine_figures["sndr_db"],
-        "enob_bits": sine_figures["enob_bits"],
+    return {
         "span_codes": ramp[-1] - ramp[0],
         "inl_full_lsb": ramp_figures["inl_lsb"],
         "dnl_full_lsb": ramp_figures["dnl_lsb"],
         "missing_codes": ramp_figures["missing_codes"],
+        "sndr_db": sine_figures["sndr_db"],
+        "enob_bits": sine_figures["enob_bits"],
     }
-    for ring in "ab":
-        figures[f"vi_fit_residual_{ring}_na"] = vi[ring][1] * 1e9
-    print("codes from the transistors: " + " ".join(str(code) for code in transistor_levels))
-    print("codes from the model:       " + " ".join(str(code) for code in model_levels))
+
+
+# model against transistors
+
+def reference_codes(folder, supply):
+    found = code_reader.decode(read(folder / "reference.txt"), supply)
+    if len(found) != len(COMPARISON_LEVELS):
+        raise RecordError(f"reference: {len(found)} codes, {len(COMPARISON_LEVELS)} expected")
+    phases = phase.ring_phases(read(folder / "reference_taps.txt"), supply)
+    return [code for _, code in found], [a - b for a, b in phases]
+
+
+def agreement(folder, params, header, netlist, supply):
+    model_codes = model_sim.run(built_model(folder), params, "levels", levels=COMPARISON_LEVELS)
+    simulate("reference", folder, header, netlist)
+    transistor_codes, transistor_phases = reference_codes(folder, supply)
+    with open(folder / "model_levels.txt", "w") as table:
+        table.write("level_v transistor_code model_code transistor_phase_lsb\n")
+        for level, transistor, model, steps in zip(COMPARISON_LEVELS, transistor_codes, model_codes,
+                                                   transistor_phases):
+            table.write(f"{level:g} {transistor} {model} {steps:.4f}\n")
+    print("codes from the transistors: " + " ".join(str(code) for code in transistor_codes))
+    print("codes from the model:       " + " ".join(str(code) for code in model_codes))
+    return {"error_lsb": max(abs(model - transistor) for model, transistor in zip(model_codes, transistor_codes))}
+
+
+PARTS = {"agreement": "model against the transistors at the comparison levels",
+         "fullcode": "the model's ramp and sine, no transistor reference"}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("part", choices=PARTS, help="; ".join(f"{name}: {about}" for name, about in PARTS.items()))
+    part = parser.parse_args(argv).part
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    corner = environment("SIGNOFF_CORNER")
+    supply = float(environment("SIGNOFF_VDD"))
+
+    params, figures = fit(folder, header, netlist, corner, supply)
+    if part == "fullcode":
+        figures.update(full_code(folder, params))
+    else:
+        figures.update(agreement(folder, params, header, netlist, supply))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

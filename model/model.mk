@@ -1,8 +1,8 @@
 # Full-code records of the real-number model, outside CI
 
 MODEL_CORNERS ?= tt ss_cold ff_hot
-# parameter files that the model testbench wrote in the last whole run of signoff/biltick.toml
-MODEL_PARAMS ?= $(foreach corner,$(MODEL_CORNERS),build/signoff/biltick/spec/model/$(corner)/model_params.txt)
+# parameter files that the full-code model testbench wrote in the last whole run of signoff/biltick.toml
+MODEL_PARAMS ?= $(foreach corner,$(MODEL_CORNERS),build/signoff/biltick/spec/model_fullcode/$(corner)/model_params.txt)
 MODEL_SIMULATOR ?= verilator
 PYTHON ?= python3
 

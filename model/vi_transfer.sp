@@ -22,8 +22,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xvi:ra#branch xvi:rb#branch v(vd)
-* 21 points over full scale for a cubic fit
-dc vdiff -0.2 0.2001 20m
+* 48 points from -0.235 to 0.235 V for a cubic fit, each 5 mV off the comparison levels of the
+* transistor reference, so that none of them enters the fit, and 10 mV beyond the outer fit levels
+dc vdiff -0.235 0.2351 10m
 wrdata vi_transfer.txt xvi:ra#branch xvi:rb#branch
 .endc
 .end
