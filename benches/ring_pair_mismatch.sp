@@ -23,7 +23,8 @@ xchan_b top_b 0 vdd en run hold tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 rin
 .control
 set num_threads=1
 save v(ta0) v(tb0)
-tran 0.1n 1.2u
+* two rings at one current lock numerically at coarser steps (failure note on the ring lock)
+tran 0.05n 1.2u 0 0.05n
 
 * twelve periods of each ring after the start has settled
 meas tran period_a trig v(ta0) val=0.9 rise=1 td=600n targ v(ta0) val=0.9 rise=13 td=600n

@@ -23,12 +23,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xvi:ra#branch xvi:rb#branch
-* 0.5 ns bounds the step between ring edges, and five whole periods of the tone follow 500 ns of settling,
-* with 10 ns to spare because the first point is saved a little after 500 ns;
-* the floor beside the third harmonic is broadband and falls as the record grows: over four periods it
-* stood 9.96 dB under the harmonic at tt, over five 12.3 to 23.0 dB at the three corners (records to 6.51 us
-* of 2026-12-22, read over their first periods; see the failure note on the spectral floor)
-tran 0.5n 5.51u 0.5u
+* Four whole periods of the tone follow 500 ns of settling, with 10 ns to spare because the first point
+* is saved a little after 500 ns. The floor beside the third harmonic came mostly from the integration of
+* the ring edges at 0.5 ns. At 0.05 ns and ff_hot it stood 29.9 dB under the harmonic over four periods
+* and 34.3 dB over five, where 0.5 ns had left 23.0 dB over five (failure note on the ring lock).
+tran 0.05n 4.51u 0.5u 0.05n
 
 * header currents at the simulator's own time points, so that the measure integrates every ring edge
 let ia = -xvi:ra#branch

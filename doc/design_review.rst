@@ -158,3 +158,53 @@ The first whole circuit was read with its records, and single testbenches were r
      - Minor
      - The comment and the note are corrected, and the ring gain record says that no model parameter may come from it.
      - Reading bias.spice, the failure note on the unknown-output check and the ring gain record. The reset test of the logic testbench (row logic_reset) now makes the unknown-output check, and the model testbench takes its ring parameters from rings fed by the extracted converter through the header (model/ring_release.sp), never from ring_gain.sp.
+
+Review of the second and third landings
+---------------------------------------
+
+The drawn core, the model, the logic, the testbenches and the records were read after every locked row had been met, the whole run was repeated in a fresh clone, and single testbenches were run at levels and corners outside the sign-off set. N6 and N7 are repaired together with the drawn ring channel, the next block to be drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Single conversions at ff_hot with the testbenches' 0.5 ns step read +0.017, +0.043, +0.092 and -0.088 LSB at +0.3, +0.8, +1.6 and -1.6 mV, where the full-scale gain predicts +0.26, +0.70, +1.41 and -1.41. The two rings locked to each other in the simulator, and no testbench looked between 0 and +/-FS/2.
+     - Serious
+     - A study at ff_hot halved the step until a further halving moved no phase by 0.05 LSB, which holds at 0.05 ns (failure note on the ring lock). Every testbench that reads ring phases or ring-edge currents now steps at 0.05 ns. A new testbench, small_input, makes single conversions at +0.3, -16, -0.3, +1.2, -3.2 and +16 mV and prints the largest departure of the inner levels from the line through the outer two. At the converged step the rings still repel each other at tt and ss_cold, because each ring's edges reach the other output through the converter's shared source nodes. Splits in scratch copies found that path, and three recorded attempts did not remove it, so the row stays open at ss_cold (failure note on the rings coupled through the converter). A record with the supplies and ground through 10 ohm each checks the shared rails.
+     - Project row small_input (at most 0.25 LSB, every corner) in the whole run, the crossings of small_input and conversion, five mismatch samples of small_input, and the supply grid record (Crossings of the specification's ranges, Mismatch records). pytest: departures of a known line, a bent level, a dead zone, both orders and signs, a missing window.
+   * - N2
+     - rst_n released within a clock edge's recovery window could let bias_en leave reset before bias_fast, so the wake-up ran without its boost, and a sleep pulse between two rising edges left the sequencers as they were, so ready came back with no wake-up. The flow timed both pins as synchronous inputs.
+     - Serious
+     - Two-flop synchronisers inside biltick_ctrl assert at once and release on the clock, and clear every register. The combinational power-down by sleep is unchanged. The SDC sets both pins as false paths, and the flow reports recovery and removal on the synchronised resets (failure note on the reset synchronizers).
+     - Rows logic_bench (cases releasing rst_n and sleep at ten phases of one period, and ten sleep pulses of 2 ps to 7.5 ns, each ending in a wake-up and a correct code), logic_reset, flow_recovery and flow_removal.
+   * - N3
+     - The model was fitted at the five levels at which model_agreement compares it, so the row read the fit's own residual.
+     - Serious
+     - The rings are released at -225, -150, -50, +50, +150 and +225 mV and the converter's cubic is fitted on a DC sweep whose points lie 5 mV off every comparison level. The model testbench prints its fit and comparison levels and fails if a fit level lies within 1 mV of a comparison level.
+     - Row model_agreement at every corner, on levels held out of the fit. pytest: fit levels that touch a comparison level fail, and fits of synthetic records recover known coefficients.
+   * - N4
+     - doc/crossings.rst described the schematic core with an earlier kick capacitor, and vi_linearity at ff_cold_rc_high on the extracted core read a floor margin of 9.16 dB.
+     - Serious
+     - The crossings were rerun on the present design with the extracted core, conversion and small_input included, and each miss is kept as a row or a pending line.
+     - ``make crossings``, recorded with its commit in Crossings of the specification's ranges.
+   * - N5
+     - The whole run took 50 minutes on eight cores against the specification's aim of 30, and the model's planted fault reran the transistor reference at every corner.
+     - Serious
+     - The fault circuit_ring_load now fails model_span of the short testbench model_fullcode, which fits the model and runs its ramp and sine without the transistor reference. The testbench model keeps model_agreement. The miss of the 30-minute aim is stated in the README and in signoff/pending.
+     - The closing CPU time of the whole run, and the pending row ci_time_aim.
+   * - N6
+     - offset_systematic of the drawn core reads 4.5e-8 mV, which a capacitance-only extraction cannot move.
+     - Minor
+     - Marked for the drawn ring channel: a row on vi_core alone that its parasitic capacitance moves replaces offset_systematic.
+     - Pending row vi_core_dynamic_row.
+   * - N7
+     - The datasheet gives no input-referred noise, no energy per conversion and no whole-chain offset.
+     - Minor
+     - Marked for the drawn ring channel: a .noise estimate of the converter and of one ring stage, the energy per conversion with and without the wake-up, and a mismatch run of the whole chain at zero input.
+     - Pending row datasheet_noise_energy_offset.

@@ -27,12 +27,12 @@ The V/I converter and the rings run from avdd (3.3 V), the tap buffers and the l
 | inp, inn | in | analog | Bitline pair, 0.7 V common mode, full scale +/-200 mV differential |
 | iref | in | analog | 2 uA reference current into the macro, opened in sleep |
 | clk | in | vdd | 100 MHz conversion clock |
-| rst_n | in | vdd | Asynchronous reset, active low, which puts the macro to sleep. Release it away from a rising clock edge |
+| rst_n | in | vdd | Asynchronous reset, active low, which puts the macro to sleep |
 | sleep | in | vdd | 1 powers the analog down and aborts a window in progress |
 | start | in | vdd | A rising level requests one conversion. One request is kept while a window runs, during the rest time or before ready. Held high at the end of a window, it runs the next window at once with the rings left running |
 | code[9:0] | out | vdd | Two's complement code of the last window, saturated at -512 and +511 |
 | valid | out | vdd | One-cycle pulse with each new code, three cycles after the window's last edge |
-| ready | out | vdd | Awake and settled, 35 cycles after sleep falls |
+| ready | out | vdd | Awake and settled, on the 38th rising edge of clk after sleep falls |
 | accepted | out | vdd | One-cycle pulse on the edge that opens the window a request asked for |
 
 A single conversion starts from held rings. ring_run rises on the edge that takes the window's first sample and falls 80 cycles later, and a new single window waits at least 16 cycles with the rings held, so that every ring has settled into its held state (the slower ring at +FS and ff_hot took up to 79 ns). The code is 17.6 codes per MHz of difference between ring A and ring B, and a positive input gives a positive code.
@@ -91,7 +91,7 @@ The V/I core, with its tails, unit resistors, sinks and headers, is drawn in Mag
 
 ## Real-number model, logic testbench and flow
 
-`model/biltick_model.sv` models the converter, header, sinks, rings and tap buffers with real numbers and drives the real biltick_ctrl through its 22 taps. The signoff bench `model` fits its parameters at each corner to a DC transfer of the extracted converter and to the rings released at the five levels, compares its codes with five single conversions of the whole transistor circuit, and prints the model's full-code linearity and sine SNDR (Real-number model, in doc/). The bench `logic` runs a self-checking Verilator testbench of biltick_ctrl around the model and an Icarus reset test, and the bench `flow` runs the stock OpenROAD flow on biltick_ctrl for sky130hd and reads its slack and routing reports. Four planted faults (`tests/faults/`) are each caught in the whole run: a header replica feed drawn at a quarter width (row header_margin), a ring node load entered as 26 fF (row model_span), a window one cycle short (row logic_bench), and a header finger whose source the ra line of the drawn core no longer reaches (LVS of vi_core).
+`model/biltick_model.sv` models the converter, header, sinks, rings and tap buffers with real numbers and drives the real biltick_ctrl through its 22 taps. Its parameters are fitted at each corner to a DC transfer of the extracted converter and to the rings released at six fit levels, which lie between and beyond the five levels of the conversion testbench and never at them. The signoff bench `model` compares the model's codes with five single conversions of the whole transistor circuit at those five levels, and the bench `model_fullcode` runs the same fit without the transistor reference and prints the model's full-code linearity and sine SNDR (Real-number model, in doc/). The bench `logic` runs a self-checking Verilator testbench of biltick_ctrl around the model and an Icarus reset test, and the bench `flow` runs the stock OpenROAD flow on biltick_ctrl for sky130hd and reads its slack and routing reports. Four planted faults (`tests/faults/`) are each caught in the whole run: a header replica feed drawn at a quarter width (row header_margin), a ring node load entered as 26 fF (row model_span, so its run needs only the bench model_fullcode), a window one cycle short (row logic_bench), and a header finger whose source the ra line of the drawn core no longer reaches (LVS of vi_core).
 
 ## Building and checking
 
@@ -105,8 +105,9 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 | `make layout` | Draws the V/I core with Magic into `build/layout/vi_core.gds` |
 | `make layout_png` | Redraws the layout plot `doc/vi_core_layout.png` (needs `PYTHON_EXE` with the klayout module) |
 | `make ring_gain` | The ring gain record at the three corners (outside CI) |
-| `make crossings` | Each block's shortest testbench at the crossings of the specification's ranges (outside CI), recorded in `doc/crossings.rst` |
-| `make mismatch` | Ring pair, V/I linearity and wake-up over fixed-seed mismatch samples at tt (outside CI), recorded in `doc/mismatch.rst` |
+| `make crossings` | Each block's shortest testbench, the conversion and the small-input testbenches at the crossings of the specification's ranges (outside CI), recorded in `doc/crossings.rst` |
+| `make mismatch` | Ring pair, V/I linearity, wake-up and small inputs over fixed-seed mismatch samples at tt (outside CI), recorded in `doc/mismatch.rst` |
+| `make rails` | The small-input testbench with the supplies and ground fed through a resistive grid at tt (outside CI), recorded in `doc/crossings.rst` |
 | `make model_records` | The model's ramp and sine at the three corners, nominal and over 20 ring mismatch draws, from the parameter files of the last whole run (outside CI), recorded in `doc/model.rst` |
 | `make flow` | The stock OpenROAD flow on biltick_ctrl for sky130hd into `build/flow` (the flow's own `make lvs` fails as installed and is left out) |
 | `python3 doc/plots.py --run build/signoff/biltick --out doc` | Redraws the datasheet's plots from the run folders of a whole run |
@@ -119,7 +120,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 |---|---|
 | `cells/` | One SPICE subcircuit a block: vi_core, ring_stage, ring, tap_buffer, ring_channel (a ring with its tap buffers), level_shifter, bias, and the top biltick_analog |
 | `layout/` | The Magic script that draws vi_core from the kit's device generators, and its make rules |
-| `sweeps/` | Configurations outside sign-off: the crossings of the specification's ranges and the mismatch records |
+| `sweeps/` | Configurations outside sign-off: the crossings of the specification's ranges, the mismatch records and the resistive supply grid |
 | `rtl/` | biltick_ctrl and its submodules in SystemVerilog, the d_cosim wrapper and its make rules |
 | `model/` | The real-number model of the analog part, its record testbench, and the decks of the model testbench's block simulations and transistor reference |
 | `flow/` | The OpenROAD flow script, its configuration and constraints for biltick_ctrl |
@@ -134,7 +135,6 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 Every item below stands in `signoff/pending`, which `make test` prints, so the verdict of a whole run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
 - The model's SNDR over single conversions of a full-scale sine is 48.29 to 49.54 dB against the 8 bits (49.9 dB) that the project holds it to. A single conversion from held rings quantizes to floor(phase A) - floor(phase B), whose error is twice that of an ideal quantizer of the same step on average, so 8 bits need a span of about 361 codes. Three attempts with a smaller degeneration on the model level off near 50 dB at tt as the converter's third order grows (Real-number model, Quantization of single conversions).
-- A sleep pulse that rises and falls between two rising clock edges powers the analog down but leaves the sequencers' registers as they were, so ready returns without a wake-up sequence. sleep must stay high over at least one rising edge of clk until the sequencers take sleep asynchronously (Biltick datasheet, Operation, Sleep).
 - Over five mismatch samples of the wake testbench at tt, the tail current is 0.94 to 4.54 % from its settled value when the first window opens (0.09 % without mismatch), because the boost diode units settle on their own mismatched level. The wake-up time and the ring start hold in every sample (Mismatch record).
 - The stretch third harmonic at tt (-66 dBc) is missed by 0.9 dB on the extracted core (-65.11 dBc). The static third order of the converter is at its null for the present ratios, and none of p, q and x brings the loaded converter to -66 dBc.
 - Over ten mismatch samples of the linearity testbench at tt, the third harmonic reads -62.73 to -72.14 dBc, but in five samples the spectral floor stands less than 10 dB under it, so those figures are uncertain by a few dB (Mismatch records).
