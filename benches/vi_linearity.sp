@@ -24,9 +24,9 @@ set wr_singlescale
 set wr_vecnames
 save xvi:ra#branch xvi:rb#branch
 * Four whole periods of the tone follow 500 ns of settling, with 10 ns to spare because the first point
-* is saved a little after 500 ns. The floor beside the third harmonic came mostly from the integration of
-* the ring edges at 0.5 ns. At 0.05 ns and ff_hot it stood 29.9 dB under the harmonic over four periods
-* and 34.3 dB over five, where 0.5 ns had left 23.0 dB over five (failure note on the ring lock).
+* is saved a little after 500 ns. At ff_hot the floor beside the third harmonic stood 29.9 dB under it
+* over four periods at 0.05 ns and 23.4 dB at 0.025 ns, where 0.5 ns had needed five periods for 23.0 dB
+* (failure note on the ring lock).
 tran 0.05n 4.51u 0.5u 0.05n
 
 * header currents at the simulator's own time points, so that the measure integrates every ring edge

@@ -39,9 +39,9 @@ It adds two rows of its own: vi_offset_systematic, which runs the offset testben
 Results
 -------
 
-The figures come from the schematic, with the ring node loads, the ring replica of the header bias and the 12/5 um kick capacitor in place.
-They were run on 2026-12-22 on one thread a simulation, as ``signoff sim sweeps/crossings.toml BENCH --corner ff_hot_low,ff_cold_rc_high,ss_cold_rc_low --samples 0 -j 1`` with wake in one command (started 04:18 UTC) and ring_frequency, power_down, vi_offset and vi_linearity in another (started 04:25 UTC).
-The wake, vi_linearity and vi_offset testbenches and their measures were being rewritten at the time, and the runs used the versions in the work tree then (wake.sp of 04:00, vi_offset.sp of 03:40, measure/wake.py of 03:31, measure/linearity.py and measure/spectrum.py of 03:41 UTC, and vi_linearity.sp as it stood at 04:25 UTC, which was changed again at 04:39).
+The figures below come from the design of commit c8b1b78: the extracted V/I core, every other block as its transistor schematic with estimated wire loads, the logic with its reset and sleep synchronisers, and every phase-reading testbench at a maximum step of 0.05 ns.
+They were run on 2026-12-22 and 2026-12-23, one thread a simulation, as ``signoff sim sweeps/crossings.toml BENCH --corner ff_hot_low,ff_cold_rc_high,ss_cold_rc_low --samples 0`` in two commands: conversion first (started 23:16 UTC with ``make crossings``, whose other testbenches were stopped and rerun), then ring_frequency, power_down, vi_offset, vi_linearity, wake and small_input (started 00:34 UTC, ``-j 3``).
+Both commands ran while other simulations shared the eight cores, so the times below are wall times of single-thread runs and bound their CPU times from above.
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -51,6 +51,36 @@ The wake, vi_linearity and vi_offset testbenches and their measures were being r
      - ff_hot_low
      - ff_cold_rc_high
      - ss_cold_rc_low
+   * - Smallest step between adjacent codes of five levels (codes)
+     - at least 60
+     - 88
+     - 78
+     - 94
+   * - Span from -FS to +FS (codes)
+     - at least 256
+     - 352
+     - 316
+     - 380
+   * - Endpoint INL (LSB)
+     - at most 2
+     - 0
+     - 1
+     - 1
+   * - Repeated single conversion, phase (LSB)
+     - at most 0.05
+     - 0.0040
+     - 0.0002
+     - 0.0025
+   * - Tail and cascode headroom at +FS (V)
+     - at least 0.75
+     - 1.29
+     - 1.74
+     - 1.06
+   * - Largest departure at small inputs (LSB)
+     - at most 0.25
+     - 0.176
+     - 0.075
+     - 0.349
    * - Highest ring frequency at full scale (MHz)
      - below 50
      - 25.4
@@ -64,23 +94,18 @@ The wake, vi_linearity and vi_offset testbenches and their measures were being r
    * - Header replica feed headroom at full scale (V)
      - at least 0.2
      - 1.18
-     - 1.38
+     - 1.39
      - 0.44
    * - Power-down current, both rails and the iref pin (nA)
      - at most 300
-     - 7.1
-     - 2.9
-     - 3.6
+     - 8.9
+     - 4.3
+     - 5.1
    * - Largest ring-top or replica-top voltage, entering sleep and asleep (V)
      - at most 1.98
      - 0.96
-     - 1.21
+     - 1.22
      - 1.40
-   * - Largest voltage on a 1.8 V device, entering sleep and asleep (V)
-     - at most 1.98
-     - 1.71
-     - 1.89
-     - 1.71
    * - V/I offset without mismatch (mV)
      - within 3
      - 0.000
@@ -88,24 +113,24 @@ The wake, vi_linearity and vi_offset testbenches and their measures were being r
      - 0.000
    * - V/I third harmonic, 400 mVpp at 1 MHz (dBc)
      - at most -57 (3 dB under -54)
-     - -58.3
-     - -70.4
-     - -62.5
+     - -59.6
+     - -69.1
+     - -61.1
    * - Spectral floor under the third harmonic (dB)
      - at least 10
-     - 19.9
-     - 10.2
-     - 20.2
+     - 41.1
+     - 19.2
+     - 17.3
    * - Wake-up to a code within 2 LSB of settled (us)
      - at most 1.5
-     - 1.2
-     - 1.2
-     - 1.2
-   * - Tail current error before the first window (%)
+     - 1.22
+     - 1.22
+     - 1.22
+   * - Tail current error when the first window opens (%)
      - at most 0.5
-     - 0.06
-     - 0.11
-     - 0.18
+     - 0.23
+     - 0.14
+     - 0.20
    * - Rings starting latched or in common mode
      - 0
      - 0
@@ -120,41 +145,21 @@ The wake, vi_linearity and vi_offset testbenches and their measures were being r
      - at most 1.98
      - 1.00
      - 1.24
-     - 1.43
+     - 1.42
 
-The wake measure of 03:31 counted one or two start faults at every crossing, because it took the end of the record (3450 ns, 65 ns after the last hold) for a release.
-That measure fault is described in its own failure note.
-The start faults above come from the corrected measure (measure/wake.py of 04:37 UTC) run again on the same records, which reads no start fault and the same other figures.
+Every row holds at the three crossings but small_input, which reads 0.35 LSB at ss_cold_rc_low against 0.25 LSB.
+There the two rings repel each other at small inputs, as at ss_cold and tt, through the converter's shared source nodes (failure note "Rings coupled through the converter at small inputs"), and the miss is listed with the row's pending line.
+At ff_hot_low and ff_cold_rc_high the departures lean the other way, toward zero, and stay within 0.18 LSB.
+The spectral floor at ff_cold_rc_high, which stood 9.16 dB under the harmonic at the earlier step of 0.5 ns, stands 19.2 dB under it at 0.05 ns.
+The third harmonic at ff_hot_low keeps 5.6 dB under the specification's limit, the smallest margin of the three crossings, and the stretch target of -66 dBc is not met there.
+The offset without mismatch is zero within 1e-7 mV, as the converter and both rings are symmetric.
 
-The third harmonic at ff_hot_low keeps 4.3 dB under the specification's limit, the smallest margin of the three crossings.
-The offset without mismatch is zero within 1e-8 mV, as the converter and both rings are symmetric.
+The conversion runs took 1353 to 1425 s of wall time each.
+The command with the other six testbenches took 8860 s of CPU time (user and system) for its 18 runs, of which small_input took 1955 to 2295 s of wall time a run, wake 1122 to 1311 s, vi_linearity 628 to 741 s, ring_frequency 343 to 437 s, power_down about 40 s and vi_offset about 10 s.
 
-.. list-table:: Wall time of each single-thread run
-   :header-rows: 1
+Supply grid
+-----------
 
-   * - Testbench
-     - ff_hot_low
-     - ff_cold_rc_high
-     - ss_cold_rc_low
-   * - ring_frequency (min)
-     - 3.9
-     - 4.1
-     - 2.9
-   * - power_down (min)
-     - 0.6
-     - 0.6
-     - 0.5
-   * - vi_offset (min)
-     - 0.1
-     - 0.1
-     - 0.1
-   * - vi_linearity (min)
-     - 4.6
-     - 5.3
-     - 3.6
-   * - wake (min)
-     - 5.7
-     - 6.0
-     - 5.4
-
-The two commands took 1534 s (ring_frequency, power_down, vi_offset and vi_linearity) and 1029 s (wake) of CPU time.
+The small-input testbench was also run at tt with the macro's avdd, vdd and vss pins fed through 10 ohm each from the ideal sources (sweeps/rails_harness.inc), so that both rings, the bias and the 22 tap buffers share the drops, by ``make rails`` on 2026-12-23 with the design of commit c8b1b78 (1499 s of wall time).
+It read phases of +0.3401, -12.9622, -0.3191, +1.2067, -2.4310 and +12.9768 LSB at +0.3, -16, -0.3, +1.2, -3.2 and +16 mV, and a largest departure of 0.2268 LSB, against 0.2263 LSB with ideal sources (nominal run of the small-input mismatch record).
+No level moved by more than 0.002 LSB, so shared rails of that size add no pull between the rings.

@@ -262,7 +262,7 @@ signoff's own tables label that mixed netlist "schematic".
 The model rows come from the real-number model, fitted at each corner to block simulations of that corner.
 n/a marks a corner at which a row is not judged.
 
-The figures of the table below come from the whole sign-off run of commit c31dc55 (``bash .ci/run`` in a clean clone on 2026-12-22, ``signoff run signoff/biltick.toml`` and ``signoff run signoff/vi_core.toml``).
+The figures of the table below come from the whole sign-off run of commit c8b1b78 (``bash .ci/run`` in a clean clone on 2026-12-23, every testbench that reads ring phases at a maximum step of 0.05 ns, ``signoff run signoff/biltick.toml`` and ``signoff run signoff/vi_core.toml``).
 
 .. list-table:: Macro
    :header-rows: 1
@@ -278,15 +278,15 @@ The figures of the table below come from the whole sign-off run of commit c31dc5
    * - Smallest step between adjacent codes of five levels, -FS to +FS, typical corner (codes)
      - function_typical
      - at least 60
-     - 79
+     - 78
      - n/a
      - n/a
      - extracted core
    * - Smallest step between adjacent codes of five levels, -FS to +FS (codes)
      - function_corners
      - at least 60
-     - 79
-     - 75
+     - 78
+     - 74
      - 87
      - extracted core
    * - Code span of five single conversions, -FS to +FS (codes)
@@ -299,8 +299,8 @@ The figures of the table below come from the whole sign-off run of commit c31dc5
    * - Endpoint INL of five single conversions (LSB)
      - inl
      - at most 2
-     - 0
-     - 0
+     - 1
+     - 1
      - 1
      - extracted core
    * - Difference of two single conversions at one level (codes)
@@ -313,9 +313,9 @@ The figures of the table below come from the whole sign-off run of commit c31dc5
    * - Phase difference of two single conversions at one level (LSB)
      - repeat_phase
      - at most 0.05
-     - 0.0026
+     - 0.0000
      - 0.0014
-     - 0.0014
+     - 0.0044
      - extracted core
    * - Active power of both rails, logic excluded (uW)
      - active_power
@@ -323,6 +323,13 @@ The figures of the table below come from the whole sign-off run of commit c31dc5
      - 130.8
      - n/a
      - n/a
+     - extracted core
+   * - Largest departure of the window phase at +0.3, -0.3, +1.2 and -3.2 mV from the line through -16 and +16 mV (LSB)
+     - small_input
+     - at most 0.25
+     - 0.2263
+     - 0.4041
+     - 0.0663
      - extracted core
    * - Voltage across the main tail and its cascode at +FS (V)
      - tail_headroom
@@ -334,23 +341,23 @@ The figures of the table below come from the whole sign-off run of commit c31dc5
    * - V/I third harmonic, 400 mVpp differential at 1 MHz, loaded by the rings (dBc)
      - vi_hd3
      - at most -54
-     - -65.11
-     - -67.97
-     - -58.12
+     - -65.65
+     - -68.87
+     - -60.40
      - extracted core
    * - V/I third harmonic, stretch target (dBc)
      - vi_hd3_stretch
      - at most -66 (stretch)
-     - -65.11
+     - -65.65
      - n/a
      - n/a
      - extracted core
    * - Spectral floor beside the third harmonic, below it (dB)
      - floor_margin
      - at least 10
-     - 13.34
-     - 12.33
-     - 22.96
+     - 18.31
+     - 13.68
+     - 29.88
      - extracted core
    * - V/I input-referred offset, sigma of 50 mismatch samples, untrimmed (mV)
      - vi_offset
@@ -425,9 +432,9 @@ The figures of the table below come from the whole sign-off run of commit c31dc5
    * - Tail current error when the first window opens (%)
      - tail_error
      - at most 0.5
-     - 0.173
-     - 0.1981
-     - 0.3032
+     - 0.175
+     - 0.1963
+     - 0.3028
      - extracted core
    * - Requests of the wake sequence that gave no code (codes)
      - missed_requests
@@ -453,7 +460,7 @@ The figures of the table below come from the whole sign-off run of commit c31dc5
    * - Largest code difference between the model and the transistors at five levels (LSB)
      - model_agreement
      - at most 2
-     - 0
+     - 1
      - 1
      - 1
      - model and extracted core
@@ -461,22 +468,22 @@ The figures of the table below come from the whole sign-off run of commit c31dc5
      - model_span
      - at least 256
      - 316
-     - 298
-     - 351
+     - 300
+     - 352
      - model
    * - Endpoint INL over a ramp of 4096 levels across full scale (LSB)
      - model_inl_full
      - at most 2
-     - 0.7691
-     - 0.5961
-     - 1.174
+     - 0.6027
+     - 1.0000
+     - 0.808
      - model
    * - SNDR of single conversions of a full-scale sine (dB)
      - model_sndr
      - at least 49.9
-     - 48.29
-     - 48.65
-     - 49.53
+     - 48.62
+     - 48.51
+     - 50.26
      - model
    * - Failures of the self-checking logic testbench around the model (failures)
      - logic_bench
@@ -495,14 +502,28 @@ The figures of the table below come from the whole sign-off run of commit c31dc5
    * - Worst setup slack of the routed logic, slow and fast libraries, 5 % derate (ns)
      - flow_setup
      - at least 0
-     - 0.9814
+     - 1.0204
      - n/a
      - n/a
      - routed logic
    * - Worst hold slack of the routed logic, slow and fast libraries, 5 % derate (ns)
      - flow_hold
      - at least 0
-     - 0.1926
+     - 0.1159
+     - n/a
+     - n/a
+     - routed logic
+   * - Worst recovery slack of the synchronised resets, slow and fast libraries, 5% derate (ns)
+     - flow_recovery
+     - at least 0
+     - 7.2622
+     - n/a
+     - n/a
+     - routed logic
+   * - Worst removal slack of the synchronised resets, slow and fast libraries, 5% derate (ns)
+     - flow_removal
+     - at least 0
+     - 0.1159
      - n/a
      - n/a
      - routed logic
@@ -557,7 +578,7 @@ Plots
 -----
 
 The plots other than the layout are made by ``python3 doc/plots.py --run build/signoff/biltick --out doc`` from the folder of the whole run, or one at a time by naming them (``python3 doc/plots.py --help`` lists them).
-Those in this datasheet were made from the whole run of commit c31dc55, whose figures the tables give.
+Those in this datasheet were made from the whole run of commit c31dc55, at the earlier time step of 0.5 ns and before the reset synchronisers, and were not redrawn from the run of commit c8b1b78 that the tables give.
 The PNG files are generated, and each caption names the record it was made from.
 The script needs matplotlib, and the timing plot needs Icarus Verilog.
 

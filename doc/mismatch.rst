@@ -13,7 +13,8 @@ Both ring tops are fed 8.5 uA, the ring current at zero input, from two ideal cu
 The rings are held for 100 ns and released together, and each frequency is taken from 12 periods of tap0 that start 500 ns after release.
 The code difference is 17.6 codes per MHz, the gain of one 0.8 us window.
 
-The figures come from ``signoff sim sweeps/mismatch.toml ring_pair_mismatch --corner tt -j 1``, run on 2026-12-22 over 20 samples (889 s of CPU time, about 44 s a sample).
+The figures come from ``signoff sim sweeps/mismatch.toml ring_pair_mismatch --corner tt -j 1`` with the maximum time step of 0.05 ns, run on 2026-12-22 with the testbench of commit c8b1b78 over 20 samples (3691 s of wall time for the 20 single-thread runs, which shared eight cores with up to eleven other simulations).
+The earlier record at a step of 0.1 ns read the same ranges within 0.01 MHz and a sigma of 1.77 codes. The frequency differences of the samples, up to about 1 %, lie far outside the range where the numerical lock acts (failure note on the ring lock).
 
 .. list-table:: Ring pair at 8.5 uA, 20 mismatch samples, tt
    :header-rows: 1
@@ -26,16 +27,16 @@ The figures come from ``signoff sim sweeps/mismatch.toml ring_pair_mismatch --co
      - 0.074
    * - Frequency of ring B (MHz)
      - 20.55 to 20.81
-     - 0.068
+     - 0.069
    * - Difference A - B (MHz)
-     - -0.188 to +0.185
+     - -0.189 to +0.187
      - 0.101
    * - Difference A - B (codes)
-     - -3.31 to +3.26
-     - 1.77
+     - -3.32 to +3.29
+     - 1.78
 
 The row ring_pair_difference holds the sigma to 2.3 codes, which is the specification's 3 mV offset sigma of the V/I converter at the typical gain of about 0.79 codes/mV (a span of 315 codes over 400 mV, from the ring gain record), rounded down.
-It is met at 1.77 codes.
+It is met at 1.78 codes.
 The ring difference adds to the converter's offset as a code offset at zero input, about 2.25 mV referred to the input.
 With the converter's 2.31 mV the two add to about 3.2 mV in quadrature.
 The specification's offset row states the V/I converter alone, so the sum is recorded here and not judged.
@@ -134,3 +135,46 @@ Every sample wakes in 1.2 us with both rings starting differentially.
 The tail current error at window open, however, grows from 0.11 % to between 0.9 and 4.5 % under mismatch, against the 0.5 % that the project row tail_error asks at the corners without mismatch.
 The boost units converge on their own mismatched level, not on that of the 2 uA diode, and the diode alone cannot remove the difference in the 60 ns before the window opens.
 The failure note on the wake boost under mismatch gives the cause.
+
+Small inputs
+------------
+
+The configuration holds the small-input testbench over 5 samples (row small_input_mismatch, every sample at most 0.25 LSB).
+The nominal run and the five samples were run as ``make mismatch_small_input`` (``signoff sim sweeps/mismatch.toml small_input --corner tt -j 2``) on 2026-12-23 with the design of commit c8b1b78 and a maximum step of 0.05 ns, 7152 s of CPU time for the six runs, which shared eight cores with other simulations.
+The levels are +0.3, -16, -0.3, +1.2, -3.2 and +16 mV, in that order, and the departure is the window phase less the line through -16 and +16 mV.
+
+.. list-table:: Small inputs, tt
+   :header-rows: 1
+
+   * - Run
+     - Codes
+     - Window phases (LSB)
+     - Largest departure (LSB)
+   * - Nominal
+     - 0 -13 0 2 -2 13
+     - +0.341 -12.964 -0.320 +1.207 -2.431 +12.979
+     - 0.226
+   * - Sample 1
+     - 0 -13 -1 1 -3 12
+     - +0.218 -12.334 -0.215 +0.917 -2.326 +12.103
+     - 0.233
+   * - Sample 2
+     - 1 -12 0 1 -1 13
+     - +0.968 -12.103 +0.433 +1.565 -1.747 +13.114
+     - 0.269
+   * - Sample 3
+     - -1 -14 -2 -1 -4 11
+     - -1.444 -14.040 -1.860 -0.798 -3.956 +10.566
+     - 0.242
+   * - Sample 4
+     - 1 -11 1 2 -1 13
+     - +1.469 -11.641 +0.915 +2.127 -1.599 +13.670
+     - 0.217
+   * - Sample 5
+     - -2 -15 -2 -1 -5 11
+     - -1.690 -14.739 -2.129 -0.962 -4.649 +10.850
+     - 0.146
+
+Sample 2 misses the row at 0.269 LSB, and the other four hold it.
+The offset of each sample moves every level alike and leaves the line's slope within 6 % of the nominal 0.81 LSB/mV, so the departures are those of the nominal circuit, 0.15 to 0.27 LSB, where the two rings repel each other through the converter (failure note "Rings coupled through the converter at small inputs").
+The miss is listed with the row small_input in signoff/pending.

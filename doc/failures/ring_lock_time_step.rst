@@ -58,7 +58,7 @@ From 0.05 to 0.025 ns no phase of the eight levels moved by more than 0.017 LSB,
 
 The conversion testbench at ff_hot read full-scale phases of -175.46, -87.57, +0.012, +87.60 and +175.48 LSB at 0.05 ns, and -175.44, -87.55, +0.014, +87.58 and +175.45 LSB at 0.025 ns, at most 0.028 LSB apart, in 1327 and 2042 s of CPU time. The design review's runs read -175.17, -87.22, +87.32 and +175.19 LSB at 0.5 ns and -175.35, -87.49, +87.53 and +175.37 LSB at 0.1 ns, so the full-scale phases were not converged at 0.1 ns either, although every code stayed the same.
 
-The linearity testbench integrates the ring-edge currents at the same step. At ff_hot and 0.05 ns it read -60.35 dBc with the floor 34.3 dB under the harmonic over five periods, and -60.40 dBc with 29.9 dB over four periods (864 s of CPU time for the five-period record). The design review's run at 0.5 ns read -58.12 dBc with 23.0 dB. Most of the floor was the integration error of the ring edges.
+The linearity testbench integrates the ring-edge currents at the same step. At ff_hot and 0.05 ns it read -60.35 dBc with the floor 34.3 dB under the harmonic over five periods, and -60.40 dBc with 29.9 dB over four periods (864 s of CPU time for the five-period record). At 0.025 ns it read -59.84 dBc with 22.7 dB over five periods and -59.84 dBc with 23.4 dB over four (1593 s), so the third harmonic is converged within 0.6 dB at 0.05 ns, 6 dB inside the specification's -54 dBc at ff_hot. The design review's run at 0.5 ns read -58.12 dBc with 23.0 dB.
 
 Tighter tolerances were not tried in this study. The design review's run with reltol = 1e-4 at 0.5 ns still read +0.064 LSB at +0.3 mV and took more than three times as long.
 

@@ -39,17 +39,17 @@ A single conversion starts from held rings. ring_run rises on the edge that take
 
 ## Results
 
-All figures below are from the whole sign-off run of commit c31dc55, made by `.ci/run` in a clean clone on 2026-12-22 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, 51 minutes and 207 CPU-minutes on 8 cores, user and system time of `.ci/run`, verdicts SIGNOFF OPEN and SIGNOFF PASS). In every transistor testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". The model rows come from the real-number model, fitted at each corner to block simulations of that corner. Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C). The datasheet (doc/datasheet.rst) gives the same figures with the operating modes, timing and plots.
+All figures below are from the whole sign-off run of commit c8b1b78, made by `.ci/run` in a clean clone on 2026-12-23 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, 80 minutes and 360 CPU-minutes on 8 cores, user and system time of `.ci/run`, while records outside CI shared the same cores; verdicts SIGNOFF OPEN and SIGNOFF PASS). Every testbench that reads ring phases steps at 0.05 ns. In every transistor testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". The model rows come from the real-number model, fitted at each corner to block simulations of that corner. Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C). The datasheet (doc/datasheet.rst) gives the same figures with the operating modes, timing and plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Codes at -FS, -FS/2, 0, +FS/2, +FS, then -FS | | -158 -79 0 79 158 -158 | -150 -75 0 75 150 -150 | -176 -87 0 87 176 -176 | extracted core | |
-| Smallest step between adjacent levels of five (codes) | at least 60 | 79 | 75 | 87 | extracted core | met |
+| Codes at -FS, -FS/2, 0, +FS/2, +FS, then -FS | | -158 -78 0 78 158 -158 | -150 -76 0 76 150 -150 | -176 -87 0 87 176 -176 | extracted core | |
+| Smallest step between adjacent levels of five (codes) | at least 60 | 78 | 74 | 87 | extracted core | met |
 | Span from -FS to +FS (codes) | at least 256 | 316 | 300 | 352 | extracted core | met |
-| Endpoint INL (LSB) | at most 2 | 0 | 0 | 1 | extracted core | met |
+| Endpoint INL (LSB) | at most 2 | 1 | 1 | 1 | extracted core | met |
 | Active power, both rails, logic excluded (uW) | at most 280 | 130.8 | | | extracted core | met |
-| V/I third harmonic, 400 mVpp at 1 MHz (dBc) | at most -54, stretch -66 | -65.1 | -68.0 | -58.1 | extracted core | met, stretch missed at tt |
-| Spectral floor under the third harmonic (dB) | at least 10 | 13.3 | 12.3 | 23.0 | extracted core | met |
+| V/I third harmonic, 400 mVpp at 1 MHz (dBc) | at most -54, stretch -66 | -65.7 | -68.9 | -60.4 | extracted core | met, stretch missed at tt |
+| Spectral floor under the third harmonic (dB) | at least 10 | 18.3 | 13.7 | 29.9 | extracted core | met |
 | V/I offset sigma, 50 mismatch samples (mV) | at most 3 | 2.38 | | | extracted core | met |
 | Systematic offset of the core alone, no mismatch (mV) | within 0.5 | 4.5e-8 | -4.6e-10 | -2.9e-9 | extracted core | met |
 | Power-down current, both rails and the iref pin (nA) | at most 300, stretch 100 | 5.0 | 5.1 | 9.1 | extracted core | met |
@@ -59,7 +59,8 @@ All figures below are from the whole sign-off run of commit c31dc55, made by `.c
 | Requests of the wake sequence without a code | 0 | 0 | 0 | 0 | extracted core | met |
 | Highest ring frequency at full scale (MHz) | below 50 | 25.2 | 24.0 | 25.4 | extracted core | met |
 | Repeated single conversion (codes) | 0 | 0 | 0 | 0 | extracted core | met |
-| Repeated single conversion, phase (LSB) | at most 0.05 | 0.0026 | 0.0014 | 0.0014 | extracted core | met |
+| Largest departure at small inputs of both signs from the line through +/-16 mV (LSB) | at most 0.25 | 0.23 | 0.40 | 0.07 | extracted core | missed at ss_cold, pending |
+| Repeated single conversion, phase (LSB) | at most 0.05 | 0.0000 | 0.0014 | 0.0044 | extracted core | met |
 | Tail and cascode headroom at +FS (V) | at least 0.75 | 1.45 | 1.06 | 1.89 | extracted core | met |
 | Header replica feed headroom at +FS (V) | at least 0.2 | 1.03 | 0.44 | 1.77 | extracted core | met |
 | Header replica top over the faster ring's top at full scale (V) | at least 0.08 | 0.30 | 0.40 | 0.13 | extracted core | met |
@@ -67,16 +68,18 @@ All figures below are from the whole sign-off run of commit c31dc55, made by `.c
 | Largest ring or replica top, waking and converting (V) | at most 1.98 | 1.26 | 1.43 | 1.08 | extracted core | met |
 | Largest voltage on a 1.8 V device, entering sleep and asleep (V) | at most 1.98 | 1.80 | 1.71 | 1.89 | extracted core | met |
 | Largest ring or replica top, entering sleep and asleep (V) | at most 1.98 | 1.23 | 1.40 | 0.97 | extracted core | met |
-| Codes of the model at the five levels | | -158 -79 0 79 158 | -149 -74 0 74 149 | -175 -88 0 88 176 | model | |
-| Largest difference, model against transistors, five levels (LSB) | at most 2 | 0 | 1 | 1 | model, extracted core | met |
-| Span of a ramp of 4096 levels, -FS to +FS (codes) | at least 256 | 316 | 298 | 351 | model | met |
-| Endpoint INL over the ramp, code density (LSB) | at most 2 | 0.77 | 0.60 | 1.17 | model | met |
-| Largest DNL over the ramp (LSB), missing codes | | 1.00, 6 | 1.00, 4 | 1.00, 4 | model | |
-| SNDR of 1024 single conversions of a full-scale sine (dB) | at least 49.9 | 48.29 | 48.65 | 49.54 | model | missed, pending |
+| Codes of the model at the five levels | | -158 -79 0 79 158 | -150 -75 0 75 150 | -176 -88 0 88 176 | model | |
+| Largest difference, model against transistors, five levels (LSB) | at most 2 | 1 | 1 | 1 | model, extracted core | met |
+| Span of a ramp of 4096 levels, -FS to +FS (codes) | at least 256 | 316 | 300 | 352 | model | met |
+| Endpoint INL over the ramp, code density (LSB) | at most 2 | 0.60 | 1.00 | 0.81 | model | met |
+| Largest DNL over the ramp (LSB), missing codes | | 1.00, 6 | 1.00, 7 | 1.00, 7 | model | |
+| SNDR of 1024 single conversions of a full-scale sine (dB) | at least 49.9 | 48.62 | 48.51 | 50.26 | model | missed at tt and ss_cold, pending |
 | Failures of the logic testbench around the model | 0 | 0 | | | RTL | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | RTL | met |
-| Worst setup slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.98 | | | routed logic | met |
-| Worst hold slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.19 | | | routed logic | met |
+| Worst setup slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 1.02 | | | routed logic | met |
+| Worst hold slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.12 | | | routed logic | met |
+| Worst recovery slack of the synchronised resets (ns) | at least 0 | 7.26 | | | routed logic | met |
+| Worst removal slack of the synchronised resets (ns) | at least 0 | 0.12 | | | routed logic | met |
 | Detailed-routing violations | 0 | 0 | | | routed logic | met |
 | DRC errors of the drawn core, KLayout deck and Magic rules | 0 | 0 | | | layout | met |
 | LVS of the drawn core | match | match | | | layout | met |
@@ -112,7 +115,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 | `make flow` | The stock OpenROAD flow on biltick_ctrl for sky130hd into `build/flow` (the flow's own `make lvs` fails as installed and is left out) |
 | `python3 doc/plots.py --run build/signoff/biltick --out doc` | Redraws the datasheet's plots from the run folders of a whole run |
 
-`.ci/run` installs what the checks use and calls `make test`. The whole run of commit c31dc55 used 207 CPU-minutes (51 minutes on 8 cores), within the 230 that the project holds it to, so about 104 minutes of two cores at that machine's rate. The model testbench and its planted fault take about 80 of them, because the model's transistor reference repeats five single conversions at each corner.
+`.ci/run` installs what the checks use and calls `make test`. The whole run of commit c8b1b78 used 360 CPU-minutes (80 minutes on 8 cores, with records outside CI sharing the cores), against the 230 that the project holds it to, so on a machine of two cores it would take about three hours and miss CI's 120 minutes. The longest testbenches are the model testbench (its transistor reference repeats five single conversions at each corner), conversion, small_input, wake and vi_linearity, each at every corner. This miss stands in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -134,7 +137,9 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 
 Every item below stands in `signoff/pending`, which `make test` prints, so the verdict of a whole run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-- The model's SNDR over single conversions of a full-scale sine is 48.29 to 49.54 dB against the 8 bits (49.9 dB) that the project holds it to. A single conversion from held rings quantizes to floor(phase A) - floor(phase B), whose error is twice that of an ideal quantizer of the same step on average, so 8 bits need a span of about 361 codes. Three attempts with a smaller degeneration on the model level off near 50 dB at tt as the converter's third order grows (Real-number model, Quantization of single conversions).
+- The model's SNDR over single conversions of a full-scale sine is 48.62 dB at tt and 48.51 dB at ss_cold (50.26 dB at ff_hot) against the 8 bits (49.9 dB) that the project holds it to. A single conversion from held rings quantizes to floor(phase A) - floor(phase B), whose error is twice that of an ideal quantizer of the same step on average, so 8 bits need a span of about 361 codes. Three attempts with a smaller degeneration on the model level off near 50 dB at tt as the converter's third order grows (Real-number model, Quantization of single conversions).
+- The small-input testbench reads a largest departure of 0.40 LSB at ss_cold against the 0.25 LSB that the project holds it to. At the converged time step the two rings repel each other while their phases lie within about a step, because each ring's edges reach the other output through the converter's shared source nodes. A split with one converter per ring removed it, and three recorded attempts did not (failure note "Rings coupled through the converter at small inputs").
+- The specification aims the whole CI run at 30 minutes, and the project holds it to 230 CPU-minutes so that it ends within 120 minutes on two cores. The whole run of commit c8b1b78 took 80 minutes and 360 CPU-minutes on 8 cores, while records outside CI shared the cores, so both are missed. The 0.05 ns step, the small-input testbench and the model testbench's transistor reference at that step add about 150 CPU-minutes to the 207 of commit c31dc55.
 - Over five mismatch samples of the wake testbench at tt, the tail current is 0.94 to 4.54 % from its settled value when the first window opens (0.09 % without mismatch), because the boost diode units settle on their own mismatched level. The wake-up time and the ring start hold in every sample (Mismatch record).
-- The stretch third harmonic at tt (-66 dBc) is missed by 0.9 dB on the extracted core (-65.11 dBc). The static third order of the converter is at its null for the present ratios, and none of p, q and x brings the loaded converter to -66 dBc.
+- The stretch third harmonic at tt (-66 dBc) is missed by 0.35 dB on the extracted core (-65.65 dBc in the whole run of commit c8b1b78). The static third order of the converter is at its null for the present ratios, and none of p, q and x brings the loaded converter to -66 dBc.
 - Over ten mismatch samples of the linearity testbench at tt, the third harmonic reads -62.73 to -72.14 dBc, but in five samples the spectral floor stands less than 10 dB under it, so those figures are uncertain by a few dB (Mismatch records).
