@@ -197,7 +197,7 @@ The drawn core, the model, the logic, the testbenches and the records were read 
      - The whole run took 50 minutes on eight cores against the specification's aim of 30, and the model's planted fault reran the transistor reference at every corner.
      - Serious
      - The fault circuit_ring_load now fails model_span of the short testbench model_fullcode, which fits the model and runs its ramp and sine without the transistor reference. The testbench model keeps model_agreement. The miss of the 30-minute aim is stated in the README and in signoff/pending.
-     - The closing CPU time of the whole run, and the pending row ci_time_aim.
+     - The CPU time of the whole run of commit c8b1b78 (360 CPU-minutes, missed against 230), and the pending rows ci_time_aim and ci_cpu_budget.
    * - N6
      - offset_systematic of the drawn core reads 4.5e-8 mV, which a capacitance-only extraction cannot move.
      - Minor
