@@ -3,11 +3,10 @@
 import json
 import math
 import pathlib
-import re
 import subprocess
 import sys
 
-from measure.records import RecordError, folder, run
+from measure.records import RecordError, folder, printed, run
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "flow" / "run_flow.sh"
@@ -70,24 +69,8 @@ def async_figures(reports):
     path = pathlib.Path(reports) / ASYNC_REPORT
     if not path.is_file():
         raise RecordError(f"{path}: no such report")
-    lines = path.read_text(errors="replace").splitlines()
-    found = {}
-    for figure in ASYNC_FIGURES:
-        pattern = re.compile(rf"{figure} = ({NUMBER})")
-        values = []
-        for number, line in enumerate(lines, start=1):
-            if not line.startswith(figure):
-                continue
-            match = pattern.fullmatch(line.strip())
-            if not match:
-                raise RecordError(f"{path}:{number}: unreadable line '{line[:80]}'")
-            values.append(float(match[1]))
-        if not values:
-            raise RecordError(f"{path}: no line '{figure} = N'")
-        if len(values) > 1:
-            raise RecordError(f"{path}: '{figure} = N' printed {len(values)} times")
-        found[figure] = values[0]
-    return found
+    text = path.read_text(errors="replace")
+    return {figure: printed(text, figure, path, NUMBER, float) for figure in ASYNC_FIGURES}
 
 
 def run_flow(work):

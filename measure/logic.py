@@ -1,11 +1,10 @@
 """Failures of the logic testbench around the real-number model, and unknown outputs of the reset test."""
 
 import pathlib
-import re
 import subprocess
 import sys
 
-from measure.records import RecordError, folder, run
+from measure.records import RecordError, folder, printed, run
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -22,20 +21,7 @@ def sources():
 
 def count(text, name, source):
     """The one count printed as 'name = N'."""
-    pattern = re.compile(rf"{re.escape(name)} = (\d+)")
-    found = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.startswith(name):
-            continue
-        match = pattern.fullmatch(line.strip())
-        if not match:
-            raise RecordError(f"{source}:{number}: unreadable line '{line[:80]}'")
-        found.append(int(match[1]))
-    if not found:
-        raise RecordError(f"{source}: no line '{name} = N'")
-    if len(found) > 1:
-        raise RecordError(f"{source}: '{name} = N' printed {len(found)} times")
-    return found[0]
+    return printed(text, name, source)
 
 
 def step(command, log, what):

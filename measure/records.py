@@ -78,3 +78,21 @@ def run(main, label):
         main()
     except RecordError as error:
         sys.exit(f"{label}: {error}")
+
+
+def printed(text, name, source, number=r"\d+", convert=int):
+    """The one value printed as 'name = N' in a tool's output; a garbled, missing or repeated line fails."""
+    pattern = re.compile(rf"{re.escape(name)} = ({number})")
+    found = []
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        if not line.startswith(name):
+            continue
+        match = pattern.fullmatch(line.strip())
+        if not match:
+            raise RecordError(f"{source}:{line_number}: unreadable line '{line[:80]}'")
+        found.append(convert(match[1]))
+    if not found:
+        raise RecordError(f"{source}: no line '{name} = N'")
+    if len(found) > 1:
+        raise RecordError(f"{source}: '{name} = N' printed {len(found)} times")
+    return found[0]
