@@ -185,9 +185,45 @@ Sleep
 
 While sleep is high or rst_n is low, the bias is off, the iref path is open, the tap buffers' footers are off and ring_run is low.
 bias_en, bias_fast, ring_run and ready fall as soon as sleep rises, without waiting for a clock edge, and a window in progress ends without a code.
-The logic clears its sequence and any kept request at the same moment, and rst_n also clears the code.
+The logic clears its sequence, any kept request, code and valid at the same moment, and code then reads 0 until the next valid.
+A window that has ended but whose valid has not yet come (sleep rising after E80 and before E83) is lost in the same way, with no valid.
+A valid pulse that has already begun ends when sleep rises, so a code is delivered only if sleep stays low until the rising edge after valid rises (E84).
+The flags that mark a window's samples, the accumulator, code and valid are all cleared by the same synchronized sleep, so a sleep edge close to a clock edge can never leave a valid with a code mixed from two windows.
+rst_n clears the same registers and the phase counters as well.
+
 rst_n and sleep each pass through a synchronizer of two flip-flops, which asserts at once and releases on the second rising edge after rst_n rises or sleep falls.
-Every register of the logic therefore leaves reset on one edge, and a sleep pulse of any width, even one between two rising edges, is followed by the whole wake-up sequence.
+Every register of the logic therefore leaves reset on one edge, and a sleep pulse even between two rising edges is followed by the whole wake-up sequence.
+sleep must stay high, and rst_n low, for at least 1 ns.
+This covers the minimum pulse width that the kit's libraries give the reset pin (RESET_B) of the synchronizers' flip-flops, read at the fall time that the routed logic gives each pin (0.12 to 0.13 ns in the slow library, 0.05 to 0.06 ns in the fast one) in the flow bench's run of 2026-12-23 on this logic.
+The input buffers change a pulse's width by less than 5 ps.
+
+.. list-table:: Minimum pulse width of the synchronizers' reset pins, from the min_pulse_width table of RESET_B
+   :header-rows: 1
+
+   * - Input
+     - Flip-flop
+     - Cell
+     - sky130_fd_sc_hd__ss_100C_1v60 (ns)
+     - sky130_fd_sc_hd__ff_n40C_1v95 (ns)
+   * - sleep, high
+     - awake_sync[0], awake_sync[1]
+     - sky130_fd_sc_hd__dfrtp_1
+     - 0.54
+     - 0.27
+   * - rst_n, low
+     - reset_sync[0]
+     - sky130_fd_sc_hd__dfrtp_1
+     - 0.56
+     - 0.26
+   * - rst_n, low
+     - reset_sync[1]
+     - sky130_fd_sc_hd__dfrtp_4
+     - 0.85
+     - 0.26
+
+A shorter pulse can clear some registers and not others.
+The wake-up sequence recovers from any such state: every combination of bias_en, bias_fast, ready and its cycle count that normal operation cannot reach restarts the wake-up on the next rising edge with bias_en and bias_fast high and ready low, so ready rises 35 edges later and never while bias_fast is high.
+The code of a window cut by such a pulse is not defined.
 
 Wake-up
 ~~~~~~~
@@ -207,7 +243,7 @@ A high sample of start after a low one requests one conversion.
 The window opens on the first edge at which the macro is ready and the rings have been held for at least 16 cycles.
 On that edge (E0) accepted and ring_run rise, and the sample of E0 records the held state of both rings.
 ring_run falls on E80, and the code of the 80 cycles from E0 to E80 appears on E83 with a one-cycle valid pulse.
-code holds until the next valid.
+code holds until the next valid, or until sleep or rst_n clears it to 0.
 The rest of 16 cycles lets the slower ring settle into its held state before it is released again, so single windows can open at most every 96 cycles (0.96 us).
 One request is kept while a window runs, during the rest and before ready, and further requests in that time are not counted again.
 

@@ -124,7 +124,8 @@ module biltick_ctrl #(
             delta <= $signed({1'b0, steps_a}) - $signed({1'b0, steps_b});
     end
 
-    // sleep drops a window's samples still in flight
+    // The take flags, sum, code and valid share one synchronised reset, so a
+    // sleep edge beside a clock edge cannot leave a valid with a mixed code.
     always_ff @(posedge clk or negedge sequence_rst_n) begin
         if (!sequence_rst_n) begin
             take_diff        <= 1'b0;
@@ -151,7 +152,7 @@ module biltick_ctrl #(
         .DELTA_BITS (DELTA_BITS)
     ) accumulator (
         .clk        (clk),
-        .rst_n      (reset_n),
+        .rst_n      (sequence_rst_n),
         .delta      (delta),
         .take       (take_delta),
         .take_first (take_delta_first),

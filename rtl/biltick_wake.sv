@@ -13,8 +13,18 @@ module biltick_wake #(
 
     logic [COUNT_BITS-1:0] cycle;
     logic [COUNT_BITS-1:0] next_cycle;
+    logic                  boosting;
+    logic                  settling;
+    logic                  settled;
 
-    assign next_cycle = cycle + COUNT_BITS'(1);
+    // A sleep or reset pulse shorter than the flops' minimum width can clear
+    // some of these registers and not others. Every state outside the three
+    // below restarts the wake-up, so ready never comes with bias_fast on.
+    assign boosting = bias_en && bias_fast && !ready && cycle < COUNT_BITS'(N_FAST);
+    assign settling = bias_en && !bias_fast && !ready && cycle >= COUNT_BITS'(N_FAST) && cycle < COUNT_BITS'(N_BIAS);
+    assign settled  = bias_en && !bias_fast && ready && cycle == COUNT_BITS'(N_BIAS);
+
+    assign next_cycle = settled ? cycle : cycle + COUNT_BITS'(1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -22,16 +32,15 @@ module biltick_wake #(
             bias_fast <= 1'b0;
             ready     <= 1'b0;
             cycle     <= '0;
-        end else if (!bias_en) begin
+        end else if (boosting || settling || settled) begin
+            bias_fast <= next_cycle < COUNT_BITS'(N_FAST);
+            ready     <= next_cycle == COUNT_BITS'(N_BIAS);
+            cycle     <= next_cycle;
+        end else begin
             bias_en   <= 1'b1;
             bias_fast <= 1'b1;
+            ready     <= 1'b0;
             cycle     <= '0;
-        end else if (!ready) begin
-            cycle <= next_cycle;
-            if (next_cycle == COUNT_BITS'(N_FAST))
-                bias_fast <= 1'b0;
-            if (next_cycle == COUNT_BITS'(N_BIAS))
-                ready <= 1'b1;
         end
     end
 

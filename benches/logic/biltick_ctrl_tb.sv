@@ -11,12 +11,13 @@ module biltick_ctrl_tb;
     localparam int  N_REST = 16;
     localparam int  LATENCY = 3;
     localparam int  SYNC_STAGES = 2;
+    localparam int  WAKE_COUNT_BITS = $clog2(N_BIAS + 1);
     // edges from a release of rst_n or sleep to the edge that raises bias_en
     localparam int  WAKE_DELAY = SYNC_STAGES + 1;
     localparam int  CODE_MAX = 511;
     localparam int  CODE_MIN = -512;
     localparam real PERIOD = 10.0;
-    localparam int  CYCLE_LIMIT = 20000;
+    localparam int  CYCLE_LIMIT = 40000;
     localparam int  CONVERSION_LIMIT = WAKE_DELAY + N_BIAS + N_REST + WINDOW + LATENCY + 20;
     localparam int  IDLE_LIMIT = 2 * CONVERSION_LIMIT;
     // a phase this close to a whole step at a sample edge can read either count
@@ -25,7 +26,7 @@ module biltick_ctrl_tb;
     typedef enum int {
         WAKE, READY, SIGN, SINGLE, BACK_TO_BACK, REQUEST_WINDOW, REQUEST_REST,
         REQUEST_READY, ACCEPTED, SLEEP_ABORT, RESET_PHASE, SLEEP_PHASE, SLEEP_PULSE,
-        SATURATION, CASES
+        SLEEP_VALID, WAKE_FORCED, SATURATION, CASES
     } case_id;
 
     typedef struct {
@@ -89,7 +90,7 @@ module biltick_ctrl_tb;
     string  case_names [CASES] = '{
         "wake", "ready", "sign", "single", "back_to_back", "request_window", "request_rest",
         "request_ready", "accepted", "sleep_abort", "reset_phase", "sleep_phase", "sleep_pulse",
-        "saturation"
+        "sleep_valid", "wake_forced", "saturation"
     };
     int     case_failures [CASES];
     case_id current = WAKE;
@@ -149,8 +150,8 @@ module biltick_ctrl_tb;
     valid_record  pending_valids [$];
     int           opened_edges [$];
 
-    // Reset and sleep clear the sequence at once. A code already out stays,
-    // and rst_n also clears the accumulator.
+    // Reset and sleep clear the sequence, code and valid at once. A valid
+    // already checked on its edge stays counted.
     function automatic void clear_sequence(bit whole);
         wake_edge     = -1;
         start_before  = 1'b0;
@@ -405,10 +406,44 @@ module biltick_ctrl_tb;
     endtask
 
     function automatic void expect_down(string when);
-        if (bias_en !== 1'b0 || bias_fast !== 1'b0 || ready !== 1'b0 || ring_run !== 1'b0 || accepted !== 1'b0)
-            fail($sformatf("%s: bias_en %b bias_fast %b ready %b ring_run %b accepted %b",
-                           when, bias_en, bias_fast, ready, ring_run, accepted));
+        if (bias_en !== 1'b0 || bias_fast !== 1'b0 || ready !== 1'b0 || ring_run !== 1'b0 || accepted !== 1'b0
+            || valid !== 1'b0 || code !== '0)
+            fail($sformatf("%s: bias_en %b bias_fast %b ready %b ring_run %b accepted %b valid %b code %b",
+                           when, bias_en, bias_fast, ready, ring_run, accepted, valid, code));
     endfunction
+
+    // wake-up registers, forced
+    function automatic bit wake_legal(bit enabled, bit fast, bit settled, int count);
+        if (!enabled)
+            return 1'b0;
+        if (fast)
+            return !settled && count < N_FAST;
+        if (settled)
+            return count == N_BIAS;
+        return count >= N_FAST && count < N_BIAS;
+    endfunction
+
+    task automatic force_wake(bit enabled, bit fast, bit settled, int count);
+        force dut.wake.bias_en = enabled;
+        force dut.wake.bias_fast = fast;
+        force dut.wake.ready = settled;
+        force dut.wake.cycle = WAKE_COUNT_BITS'(count);
+        #0.001;
+        release dut.wake.bias_en;
+        release dut.wake.bias_fast;
+        release dut.wake.ready;
+        release dut.wake.cycle;
+    endtask
+
+    // sleep rising at offset ns from the rising edge of edge target
+    task automatic sleep_near(int target, real offset);
+        if (edge_count > target - 4)
+            fail($sformatf("edge %0d is already past, sleep cannot rise near edge %0d", edge_count, target));
+        while (edge_count < target - 4)
+            @(negedge clk);
+        #(PERIOD / 2 + 3 * PERIOD + offset);
+        sleep = 1'b1;
+    endtask
 
     task automatic after_edge(real phase);
         @(posedge clk);
@@ -445,6 +480,11 @@ module biltick_ctrl_tb;
         static real pulses [10][2] = '{
             '{0.001, 0.002}, '{0.5, 0.1}, '{1.0, 3.0}, '{2.0, 7.5}, '{4.0, 5.0}, '{6.0, 3.998},
             '{0.001, 9.998}, '{7.0, 5.0}, '{9.5, 1.0}, '{9.999, 0.002}
+        };
+        // offset of sleep from the rising edge that raises valid (ns), and
+        // whether the window was followed at once by another
+        static real sleep_offsets [6][2] = '{
+            '{-28.5, 0.0}, '{-5.0, 0.0}, '{-0.3, 0.0}, '{-0.001, 0.0}, '{2.0, 0.0}, '{-0.001, 1.0}
         };
         window_record record;
 
@@ -693,6 +733,89 @@ module biltick_ctrl_tb;
             expect_equal({"valids after ", what}, valid_count - valids_before, 0);
             convert(levels[(index + 5) % $size(levels)], found);
         end
+
+        // Sleep rising after a window's last edge and before its valid, down to
+        // 1 ps before the edge that would raise valid, and once during valid.
+        // The RTL has no delays, so these check the rule only and cannot show
+        // a sleep edge inside a flop's setup or recovery window.
+        current = SLEEP_VALID;
+        foreach (sleep_offsets[index]) begin
+            automatic real   offset = sleep_offsets[index][0];
+            automatic bit    carry = sleep_offsets[index][1] != 0.0;
+            automatic string what = $sformatf("sleep rising %0.3f ns from the valid edge", offset);
+            automatic int    due;
+            if (carry)
+                what = {what, " of back-to-back windows"};
+            wait_idle();
+            valids_before = valid_count;
+            windows_before = windows.size();
+            @(negedge clk);
+            vd = levels[(index + 1) % $size(levels)];
+            if (carry) begin
+                start = 1'b1;
+                @(negedge clk);
+            end else begin
+                pulse_start();
+            end
+            mark = opened_edges[opened_edges.size() - 1];
+            due = mark + WINDOW + LATENCY;
+            sleep_near(due, offset);
+            start = 1'b0;
+            #0.001;
+            expect_down({"1 ps after ", what});
+            if (carry)
+                expect_equal("edge of the window that followed at once", opened_edges[opened_edges.size() - 1], mark + WINDOW);
+            cycles(3);
+            if (offset > 0.0)
+                expect_equal({"valids before ", what}, valid_count - valids_before, 1);
+            else
+                expect_equal({"valids after ", what}, valid_count - valids_before, 0);
+            after_edge(PERIOD / 2);
+            sleep = 1'b0;
+            mark = edge_count;
+            check_wake(mark, what);
+            if (code !== '0)
+                fail($sformatf("code %b after the wake-up that followed %s", code, what));
+            valids_before = valid_count;
+            convert(levels[(index + 2) % $size(levels)], found);
+            expect_equal({"valids of the conversion after ", what}, valid_count - valids_before, 1);
+        end
+
+        // Every state of the wake-up registers, forced between two edges with
+        // sleep low. A state that the wake-up cannot reach must restart it on
+        // the next edge, and from then on bias_fast is high exactly while the
+        // count is below N_FAST and ready exactly when it reaches N_BIAS.
+        current = WAKE_FORCED;
+        wait_idle();
+        checking = 1'b0;
+        for (int state = 0; state < 8 << WAKE_COUNT_BITS; state++) begin
+            automatic bit enabled = state[WAKE_COUNT_BITS + 2];
+            automatic bit fast = state[WAKE_COUNT_BITS + 1];
+            automatic bit settled = state[WAKE_COUNT_BITS];
+            automatic int count = state % (1 << WAKE_COUNT_BITS);
+            automatic int expected = wake_legal(enabled, fast, settled, count) ? count : -1;
+            @(negedge clk);
+            force_wake(enabled, fast, settled, count);
+            for (int step = 1; step <= N_BIAS + 2; step++) begin
+                @(posedge clk);
+                #1;
+                if (expected < N_BIAS)
+                    expected++;
+                if (bias_en !== 1'b1 || bias_fast !== (expected < N_FAST) || ready !== (expected == N_BIAS)
+                    || int'(dut.wake.cycle) != expected) begin
+                    fail($sformatf("%0d edges after forcing bias_en %b bias_fast %b ready %b count %0d: bias_en %b bias_fast %b ready %b count %0d, expected count %0d",
+                                   step, enabled, fast, settled, count, bias_en, bias_fast, ready,
+                                   dut.wake.cycle, expected));
+                    break;
+                end
+            end
+            if (accepted !== 1'b0 || ring_run !== 1'b0 || valid !== 1'b0)
+                fail($sformatf("a window opened after forcing state %0d of the wake-up", state));
+        end
+        go_to_sleep(2);
+        checking = 1'b1;
+        mark = edge_count;
+        check_wake(mark, "the forced states of the wake-up");
 
         current = SATURATION;
         wait_idle();
