@@ -18,9 +18,9 @@ include flow/flow.mk
 logic: build/biltick_cosim.so
 
 # whole circuit at one corner, codes printed by the post script
-conversion: logic
+conversion: logic layout
 	$(SIGNOFF) sim signoff/biltick.toml conversion --corner $(CORNER) --out build/signoff/conversion_$(CORNER)
-	@grep '^codes:' build/signoff/conversion_$(CORNER)/spec/conversion/$(CORNER)/post.log
+	@grep '^codes' build/signoff/conversion_$(CORNER)/spec/conversion/$(CORNER)/command.log
 
 test: pytest signoff pending
 
@@ -38,7 +38,7 @@ pending:
 	@cat signoff/pending
 
 # ring gain over current at every corner, recorded by hand in the ring gain note
-ring_gain:
+ring_gain: layout
 	@for corner in tt ss_cold ff_hot; do \
 		for current in 4u 6u 8.5u 11u 14u; do \
 			echo "== $$corner $$current"; \

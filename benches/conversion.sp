@@ -1,5 +1,4 @@
 Biltick conversion: five single conversions from -FS to +FS, then -FS again
-.param avdd=3.3
 * KLU solves these circuits in about two thirds of the time of the default sparse solver
 .options klu
 .include ../cells/biltick_analog.spice
@@ -47,5 +46,6 @@ wrdata conversion_taps.txt v(clk) v(ring_run) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4)
 
 linearize v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 wrdata conversion.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+rusage all
 .endc
 .end

@@ -43,5 +43,6 @@ print ring_top_v
 meas tran stress_vdd max v(vdd)
 let lv_stress_v = (ring_top_v + stress_vdd + abs(ring_top_v - stress_vdd))/2
 print lv_stress_v
+rusage all
 .endc
 .end

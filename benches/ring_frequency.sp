@@ -51,5 +51,6 @@ let margin_pos = (margin_a_pos + margin_b_pos - abs(margin_a_pos - margin_b_pos)
 let margin_neg = (margin_a_neg + margin_b_neg - abs(margin_a_neg - margin_b_neg))/2
 let header_margin_v = (margin_pos + margin_neg - abs(margin_pos - margin_neg))/2
 print header_margin_v
+rusage all
 .endc
 .end

@@ -31,5 +31,6 @@ let offset_mv = (v(inp_source)[1] - imbalance[1]/slope - 0.7)*1e3
 let ring_ua = -(xvi:ra#branch[1] + xvi:rb#branch[1])*0.5e6
 let gain_ua_per_v = slope*1e6
 print offset_mv ring_ua gain_ua_per_v
+rusage all
 .endc
 .end

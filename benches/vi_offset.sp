@@ -29,5 +29,6 @@ let imbalance = xvi:rb#branch - xvi:ra#branch
 let slope = (imbalance[2] - imbalance[0])/(v(inp_source)[2] - v(inp_source)[0])
 let offset_mv = (v(inp_source)[1] - imbalance[1]/slope - 0.7)*1e3
 print offset_mv
+rusage all
 .endc
 .end

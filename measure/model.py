@@ -1,5 +1,5 @@
-"""Model testbench: block simulations at one corner, the real-number model fitted to them, and either the
-model's own full-code records or the transistors at the five comparison levels."""
+"""Model testbenches: block simulations at one corner and the real-number model fitted to them, run either
+beside the whole circuit's five-level conversion or alone for its own full-code records."""
 
 import argparse
 import os
@@ -10,16 +10,16 @@ import sys
 
 import numpy
 
-from measure import codes as code_reader
-from measure import fullcode, model_sim, phase
+from measure import conversion, fullcode, model_sim, phase
 from measure.records import RecordError, column, environment, read
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model"
+CONVERSION_DECK = ROOT / "benches" / "conversion.sp"
 STEPS_PER_PERIOD = 2 * phase.STAGES
 RING_CURRENT = 8.5e-6
 
-# levels of the transistor reference, never used by a fit
+# levels of the conversion testbench, never used by a fit
 COMPARISON_LEVELS = (-0.2, -0.1, 0.0, 0.1, 0.2)
 HELD_OUT_V = 1e-3
 LEAST_SWEEP_POINTS = 20
@@ -57,21 +57,23 @@ def _inline(path, skip_title=False):
     return found
 
 
-def simulate(name, folder, header, netlist):
-    """Runs one deck in the run folder; a failed or erroring run raises."""
+def simulate(template, folder, header, netlist):
+    """Runs one deck in the run folder and returns its log; a failed or erroring run raises."""
     # the kit's start-up settings, which signoff gives its own decks but not a command's
     kit = pathlib.Path(environment("PDK_ROOT"), "sky130A/libs.tech/ngspice/spinit")
     settings = [line for line in kit.read_text().splitlines() if line.strip() and not line.startswith("*")]
     # wrdata's default digits printed equal times at a breakpoint of a faulted run, so more are asked for
     (folder / ".spiceinit").write_text("\n".join(settings + ["set num_threads=1", "set numdgt=12"]) + "\n")
+    name = template.stem
     source = folder / f"{name}.sp"
-    source.write_text(deck(DECKS / f"{name}.sp", header, netlist))
+    source.write_text(deck(template, header, netlist))
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE):
         raise RecordError(f"{name}: ngspice failed (exit {result.returncode}), see {log}")
+    return log
 
 
 # fit levels
@@ -239,8 +241,8 @@ def write_ring_table(path, levels, ring_table):
 
 def fit(folder, header, netlist, corner, supply):
     """Block simulations and the fit; returns the parameter file and the fit figures."""
-    simulate("vi_transfer", folder, header, netlist)
-    simulate("ring_release", folder, header, netlist)
+    simulate(DECKS / "vi_transfer.sp", folder, header, netlist)
+    simulate(RELEASE_DECK, folder, header, netlist)
     levels = fit_levels()
     values = [value for _, value in levels]
     vi = converter(folder, values)
@@ -295,30 +297,24 @@ def full_code(folder, params):
 
 # model against transistors
 
-def reference_codes(folder, supply):
-    found = code_reader.decode(read(folder / "reference.txt"), supply)
-    if len(found) != len(COMPARISON_LEVELS):
-        raise RecordError(f"reference: {len(found)} codes, {len(COMPARISON_LEVELS)} expected")
-    phases = phase.ring_phases(read(folder / "reference_taps.txt"), supply)
-    return [code for _, code in found], [a - b for a, b in phases]
-
-
 def agreement(folder, params, header, netlist, supply):
+    """The whole circuit's conversion at the comparison levels and their repeat, and the model at the same levels."""
+    log = simulate(CONVERSION_DECK, folder, header, netlist)
+    transistor_codes, figures = conversion.report(folder, supply, log)
+    transistor_codes = transistor_codes[:len(COMPARISON_LEVELS)]
     model_codes = model_sim.run(built_model(folder), params, "levels", levels=COMPARISON_LEVELS)
-    simulate("reference", folder, header, netlist)
-    transistor_codes, transistor_phases = reference_codes(folder, supply)
     with open(folder / "model_levels.txt", "w") as table:
-        table.write("level_v transistor_code model_code transistor_phase_lsb\n")
-        for level, transistor, model, steps in zip(COMPARISON_LEVELS, transistor_codes, model_codes,
-                                                   transistor_phases):
-            table.write(f"{level:g} {transistor} {model} {steps:.4f}\n")
-    print("codes from the transistors: " + " ".join(str(code) for code in transistor_codes))
-    print("codes from the model:       " + " ".join(str(code) for code in model_codes))
-    return {"error_lsb": max(abs(model - transistor) for model, transistor in zip(model_codes, transistor_codes))}
+        table.write("level_v transistor_code model_code\n")
+        for level, transistor, model in zip(COMPARISON_LEVELS, transistor_codes, model_codes):
+            table.write(f"{level:g} {transistor} {model}\n")
+    print("codes of the model: " + " ".join(str(code) for code in model_codes))
+    figures["model_error_lsb"] = max(abs(model - transistor)
+                                     for model, transistor in zip(model_codes, transistor_codes))
+    return figures
 
 
-PARTS = {"agreement": "model against the transistors at the comparison levels",
-         "fullcode": "the model's ramp and sine, no transistor reference"}
+PARTS = {"conversion": "the whole circuit's conversion at the comparison levels, with the model at the same levels",
+         "fullcode": "the model's ramp and sine, no transistor simulation beyond the fit"}
 
 
 def main(argv=None):

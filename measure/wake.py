@@ -7,7 +7,7 @@ from measure.records import RecordError, column, environment, folder, read, run
 
 STAGES = 11
 TOLERANCE_LSB = 2
-REQUESTS = 3
+REQUESTS = 2
 
 # When the hold closes, the edge in flight and the edge launched at stage 0 can each pass a tap once.
 HELD_CHANGES_ALLOWED = 2

@@ -26,5 +26,6 @@ save xvi:ra#branch xvi:rb#branch v(vd)
 * transistor reference, so that none of them enters the fit, and 10 mV beyond the outer fit levels
 dc vdiff -0.235 0.2351 10m
 wrdata vi_transfer.txt xvi:ra#branch xvi:rb#branch
+rusage all
 .endc
 .end

@@ -14,7 +14,7 @@ crossings: logic layout
 mismatch: logic layout mismatch_rings mismatch_small_input
 	$(SIGNOFF) sim sweeps/mismatch.toml vi_linearity wake --corner tt -j $(SWEEP_JOBS) --out build/sweeps/mismatch
 
-mismatch_rings:
+mismatch_rings: layout
 	$(SIGNOFF) sim sweeps/mismatch.toml ring_pair_mismatch --corner tt -j $(SWEEP_JOBS) --out build/sweeps/mismatch_rings
 
 mismatch_small_input: logic layout

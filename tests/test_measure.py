@@ -265,3 +265,22 @@ def test_tail_kick_at_the_release_is_not_read():
     record = synthetic.wake_record()
     record["itail"][numpy.searchsorted(record["time"], 300e-9)] *= 0.5
     assert wake.tail_error_pct(record, 300e-9) < 10
+
+
+# figures printed by the conversion deck
+
+def test_conversion_deck_figures_read_from_the_log(tmp_path):
+    log = tmp_path / "conversion.log"
+    log.write_text("power_mid = 1.3e-04\nactive_power_uw = 1.3077000000e+02\ntail_headroom_v = 1.449e+00\n")
+    assert conversion.deck_figures(log) == {"active_power_uw": pytest.approx(130.77),
+                                            "tail_headroom_v": pytest.approx(1.449)}
+
+
+@pytest.mark.parametrize("text", ["active_power_uw = 1.3e+02\n",
+                                  "active_power_uw = 1.3e+02\ntail_headroom_v = nan\n",
+                                  "active_power_uw = 1.3e+02\nactive_power_uw = 1.4e+02\ntail_headroom_v = 1.4\n"])
+def test_conversion_deck_figures_missing_garbled_or_repeated_fail(tmp_path, text):
+    log = tmp_path / "conversion.log"
+    log.write_text(text)
+    with pytest.raises(records.RecordError):
+        conversion.deck_figures(log)
