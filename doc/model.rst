@@ -56,22 +56,23 @@ Two signoff testbenches run the same fit from one module, measure/model.py, and 
      - Command
      - After the fit
      - Rows
-   * - model
-     - ``python3 -m measure.model agreement``
-     - the model at the five comparison levels, then the transistor reference at the same levels
-     - model_agreement
+   * - conversion
+     - ``python3 -m measure.model conversion``
+     - the whole circuit's five single conversions and their repeat (benches/conversion.sp), then the model at the same five levels
+     - model_agreement, and the conversion rows (function_typical, function_corners, span, inl, active_power, repeat_diff, repeat_phase, tail_headroom)
    * - model_fullcode
      - ``python3 -m measure.model fullcode``
-     - the model's ramp of 4096 levels and its sine, no transistor reference
+     - the model's ramp of 4096 levels and its sine
      - model_span, model_inl_full, model_sndr
 
 Both simulate the extracted vi_core and the transistor schematics of every other block at the corner.
-The transistor reference takes most of the time of the model testbench (22 against 6.5 minutes of one core for model_fullcode, single runs at tt on 2026-12-22 with every core of the machine busy), so the planted fault circuit_ring_load, which row model_span catches, runs model_fullcode alone.
+The whole circuit's conversion is simulated once a corner, by the conversion testbench, and the model's codes are compared with those codes.
+The fit's two block decks run in both testbenches, because model_fullcode is the short target of the planted fault circuit_ring_load (row model_span), which reruns its testbench at every corner.
 
 Parameters
 ----------
 
-The fit runs two ngspice decks at the corner, and the model testbench runs a third for the comparison:
+The fit runs two ngspice decks at the corner:
 
 .. list-table::
    :header-rows: 1
@@ -85,9 +86,6 @@ The fit runs two ngspice decks at the corner, and the model testbench runs a thi
    * - model/ring_release.sp
      - whole analog part, rings released from the held operating point at each of the six fit levels, 250 ns recorded
      - f0 to f2 and d0, d1 of each ring, from a line through each ring's tap steps 80 to 255 ns after release, fitted against the converter current of that level; the held tap word
-   * - model/reference.sp
-     - whole circuit with the logic through d_cosim, five single conversions at the comparison levels as in the conversion testbench
-     - none; the transistor codes that the model is compared with
 
 release_delay is 62 ps, the path from the clock edge through the input bridge, the logic and half the output bridge's edge, after which the path to the rings is the testbench's own kit buffer in both decks.
 bias_tau is 0 in the fitted files, because every window of the records opens on a settled bias.
@@ -98,7 +96,7 @@ The model's current equation cannot see that difference, so it is kept inside th
 Fit and comparison levels
 -------------------------
 
-The comparison levels are -0.2, -0.1, 0, 0.1 and 0.2 V (-FS to +FS), the levels of the conversion testbench and of model/reference.sp.
+The comparison levels are -0.2, -0.1, 0, 0.1 and 0.2 V (-FS to +FS), the first five levels of the conversion testbench.
 They are held out of the fit, so row model_agreement judges the model between its fit points and not its residual at them.
 
 .. list-table::
@@ -131,7 +129,7 @@ The testbenches print these figures at every corner:
    * - Figure
      - Meaning
      - Row
-   * - model.error_lsb
+   * - conversion.model_error_lsb
      - largest difference between model and transistor codes at the five comparison levels
      - model_agreement, at most 2 LSB
    * - model_fullcode.span_codes
@@ -152,7 +150,7 @@ The testbenches print these figures at every corner:
 
 The fit figures are printed by both testbenches, and every figure of the ramp and the sine comes from the model alone.
 Both run folders keep model_params.txt and model_fit.txt (each ring's converter current, frequency, start delay and running current at each fit level).
-The folder of model also keeps model_levels.txt (transistor and model codes and the transistor phase difference at each comparison level), and that of model_fullcode keeps model_ramp.txt and model_sine.txt.
+The folder of conversion also keeps model_levels.txt (transistor and model codes at each comparison level) and the records of the conversion itself, and that of model_fullcode keeps model_ramp.txt and model_sine.txt.
 
 Results
 -------
@@ -206,8 +204,8 @@ The model's phases at +FS at tt are 442.06 and 284.81 steps against the transist
 Held-out fit at tt
 ~~~~~~~~~~~~~~~~~~
 
-No whole run has been made with the held-out fit yet.
-Single runs at tt on 2026-12-22 (``signoff sim`` of the bench model before the fit levels were moved, and of model and model_fullcode after) gave:
+The held-out fit was first tried in single runs at tt on 2026-12-22, before the whole run of commit c8b1b78, which was the first to use it.
+Those runs (``signoff sim`` of the bench model before the fit levels were moved, and of model and model_fullcode after) gave:
 
 .. list-table::
    :header-rows: 1

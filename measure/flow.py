@@ -22,7 +22,7 @@ FIGURES = [
 
 # written by flow/async_checks.tcl, worst over both corners
 ASYNC_REPORT = "6_async_checks.rpt"
-ASYNC_FIGURES = ["recovery_slack_ns", "removal_slack_ns"]
+ASYNC_FIGURES = ["recovery_slack_ns", "removal_slack_ns", "data_hold_slack_ns"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -65,7 +65,7 @@ def figures(logs):
 
 
 def async_figures(reports):
-    """Worst recovery and removal slack of the synchronised resets, from the flow's own report."""
+    """Worst recovery and removal slack of the synchronised resets and hold slack of the data pins alone."""
     path = pathlib.Path(reports) / ASYNC_REPORT
     if not path.is_file():
         raise RecordError(f"{path}: no such report")
@@ -90,6 +90,7 @@ def main():
     print(f"hold_slack_ns = {found['hold_slack_ns']:.4f}")
     print(f"recovery_slack_ns = {found['recovery_slack_ns']:.4f}")
     print(f"removal_slack_ns = {found['removal_slack_ns']:.4f}")
+    print(f"data_hold_slack_ns = {found['data_hold_slack_ns']:.4f}")
     print(f"route_violations = {found['route_violations']}")
 
 

@@ -37,12 +37,20 @@ def test_slack_given_as_text_fails(tmp_path):
 
 
 def test_known_async_checks():
-    assert flow.async_figures(CASES / "flow_async_known") == {"recovery_slack_ns": 7.2622, "removal_slack_ns": 0.1159}
+    assert flow.async_figures(CASES / "flow_async_known") == {"recovery_slack_ns": 7.2622, "removal_slack_ns": 0.1159,
+                                                              "data_hold_slack_ns": 0.1922}
 
 
 def test_missing_removal_slack_fails():
     with pytest.raises(RecordError, match="no line 'removal_slack_ns = N'"):
         flow.async_figures(CASES / "flow_async_missing_removal")
+
+
+def test_missing_data_hold_slack_fails(tmp_path):
+    text = (CASES / "flow_async_known" / "6_async_checks.rpt").read_text()
+    (tmp_path / "6_async_checks.rpt").write_text(text.replace("data_hold_slack_ns = 0.1922\n", "no min path to a data pin\n"))
+    with pytest.raises(RecordError, match="no line 'data_hold_slack_ns = N'"):
+        flow.async_figures(tmp_path)
 
 
 def test_garbled_recovery_slack_fails():
