@@ -264,8 +264,10 @@ For a full-scale sine of amplitude A codes the quantization alone then gives an 
 The row model_sndr is therefore missed at every corner and stands in the pending list with its best figure.
 A wider span needs either a smaller degeneration in the drawn core or a higher ring gain.
 
-Three attempts were made on the model, with the converter as its transistor schematic (cells/vi_core.spice) in place of the extraction, the degeneration units shortened and every other block and ratio unchanged.
-Each ran the two block decks and the model records once (``model/vi_transfer.sp`` and ``model/ring_release.sp`` through ``measure.model``, about 3 minutes of one core each, 2026-12-22):
+Attempts with a smaller degeneration were run on the model, with the converter as its transistor schematic (cells/vi_core.spice) in place of the extraction, the degeneration units shortened and every other block and ratio unchanged.
+Each is the bench model_fullcode on a scratch copy of the design (``signoff sim signoff/biltick.toml model_fullcode --schematic``, 2026-12-23, design of commit 11ff9e6 with the held-out fit and the 0.05 ns step, about 5 minutes of one core a corner).
+The third harmonic of the model's sine is read from the same 1024 codes.
+An earlier set of these attempts ran before the fit was moved off the comparison levels and before the 0.05 ns step, so it is not counted.
 
 .. list-table:: Model SNDR against the degeneration, schematic converter
    :header-rows: 1
@@ -274,36 +276,65 @@ Each ran the two block decks and the model records once (``model/vi_transfer.sp`
      - Corner
      - Span (codes)
      - g3 of ring A (uA/V^3)
+     - Third harmonic of the sine (dBc)
      - SFDR (dB)
      - SNDR (dB)
    * - 50 kohm, as drawn
      - tt
      - 314
-     - -0.44
-     - 62.1
-     - 48.50
+     - -0.42
+     - -69.0
+     - 63.1
+     - 48.03
+   * - 50 kohm, as drawn
+     - ss_cold
+     - 300
+     - -0.25
+     - -72.2
+     - 62.4
+     - 47.70
    * - 40 kohm
      - tt
-     - 374
-     - -1.09
-     - 60.8
-     - 49.93
+     - 376
+     - -1.06
+     - -63.6
+     - 62.8
+     - 49.87
    * - 40 kohm
      - ss_cold
-     - 356
-     - -0.68
-     - 63.8
-     - 49.53
+     - 358
+     - -0.65
+     - -67.1
+     - 64.3
+     - 49.49
    * - 34 kohm
      - tt
      - 424
-     - -2.03
-     - 58.2
-     - 50.12
+     - -2.01
+     - -57.5
+     - 57.5
+     - 50.50
+   * - 34 kohm
+     - ss_cold
+     - 408
+     - -1.26
+     - -62.3
+     - 62.3
+     - 51.15
+   * - 34 kohm
+     - ff_hot
+     - 466
+     - -3.46
+     - -53.8
+     - 53.8
+     - 49.76
 
-The span grows as the degeneration falls, but the converter's third order grows faster, so the SNDR levels off near 50 dB at tt and stays under 49.9 dB at ss_cold.
+The span grows as the degeneration falls, and the converter's third order grows faster.
+At 34 kohm the SNDR passes 8 bits at tt and ss_cold, but at ff_hot the third harmonic of the sine reaches -53.8 dBc, at the specification's -54 dBc, and the SNDR stays at 49.76 dB.
+A smaller degeneration alone therefore trades the model's SNDR against the third harmonic at ff_hot.
+Two attempts (40 and 34 kohm) are counted on the present fit, and neither meets the row at every corner.
 Reaching 8 bits at every corner needs the cross pair's ratios (p, q and x) tuned again at a lower degeneration, or a higher ring gain, and either one reopens the linearity, headroom and header rows that are closed at every corner today.
-The drawn core keeps 50 kohm.
+The drawn core keeps 50 kohm, and the row stays open, not out of reach.
 
 Records outside CI
 ------------------
