@@ -18,7 +18,7 @@ include flow/flow.mk
 logic: build/biltick_cosim.so
 
 # whole circuit at one corner, codes printed by the post script
-conversion: logic layout
+conversion: logic layout model
 	$(SIGNOFF) sim signoff/biltick.toml conversion --corner $(CORNER) --out build/signoff/conversion_$(CORNER)
 	@grep '^codes' build/signoff/conversion_$(CORNER)/spec/conversion/$(CORNER)/command.log
 
@@ -27,7 +27,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic layout
+signoff: logic layout model
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

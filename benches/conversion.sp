@@ -22,9 +22,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(ring_run) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7) v(ta8) v(ta9) v(ta10) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(avdd) v(vdd) i(vavdd) i(vvdd) i(viref_pin) v(xdut.xvi.s1p) v(xdut.xvi.s1n)
-* Two rings near one frequency lock numerically at coarser steps, and the full-scale phases at ff_hot
-* moved 0.11 LSB from 0.1 to 0.05 ns and under 0.03 LSB from 0.05 to 0.025 ns (failure note on the
-* ring lock), so the step is held to 0.05 ns. The sixth code is out by 6.84 us.
+* Trapezoidal integration at 0.05 ns is the cheapest setting whose halving moved no ring phase by
+* 0.025 LSB (at most 0.005 LSB here at ff_hot), where 0.1 ns moved the ring release by 0.06 LSB
+* (Integration settings, Ring phases). The sixth code is out by 6.84 us.
 tran 0.05n 6.87u 0 0.05n
 
 * active power of both rails and the reference pin over the mid-scale window

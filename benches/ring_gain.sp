@@ -24,6 +24,8 @@ vdd_sleep vdd_sleep 0 {vdd}
 ven_sleep en_sleep 0 0
 xsleep vdd_sleep 0 en_sleep 0 0 sleep_out tap_buffer
 
+* gear, the setting of the ring gain record
+.options method=gear
 .tran 0.2n {release+settle+window}
 .save v(top) v(tap0) i(vvdd) i(vdd_sleep)
 

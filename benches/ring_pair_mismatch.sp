@@ -23,7 +23,9 @@ xchan_b top_b 0 vdd en run hold tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 rin
 .control
 set num_threads=1
 save v(ta0) v(tb0)
-* two rings at one current lock numerically at coarser steps (failure note on the ring lock)
+* Two rings at one current lock numerically at coarser steps (failure note on the ring lock). Gear at
+* 0.05 ns is the setting of the ring pair record (Mismatch records), converged within 0.02 LSB.
+option method=gear
 tran 0.05n 1.2u 0 0.05n
 
 * twelve periods of each ring after the start has settled

@@ -13,9 +13,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(ring_run) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7) v(ta8) v(ta9) v(ta10) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-* Two rings near one frequency lock numerically at coarser steps: at 0.5 ns and ff_hot every level
-* up to 3.2 mV read a third of its phase or less. 0.05 ns is the step whose halving moved no phase
-* by 0.05 LSB (failure note on the ring lock). The sixth code is out by 6.24 us.
+* Trapezoidal integration at 0.05 ns is the cheapest setting whose halving moved no phase here by
+* 0.025 LSB (at most 0.007 LSB at tt), and 0.1 ns moved the phases at +/-0.3 mV by 0.03 LSB
+* (Integration settings, Ring phases). The sixth code is out by 6.24 us.
 tran 0.05n 6.27u 0 0.05n
 wrdata small_input_taps.txt v(clk) v(ring_run) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7) v(ta8) v(ta9) v(ta10) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10)
 linearize v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)

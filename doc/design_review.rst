@@ -208,3 +208,63 @@ The drawn core, the model, the logic, the testbenches and the records were read 
      - Minor
      - Marked for the drawn ring channel: a .noise estimate of the converter and of one ring stage, the energy per conversion with and without the wake-up, and a mismatch run of the whole chain at zero input.
      - Pending row datasheet_noise_energy_offset.
+
+Review of the fourth landing
+----------------------------
+
+The landing on codes around zero was read with its records, the whole run was repeated in a fresh clone with an empty HOME, and single testbenches were run at one corner: six small levels that the project had never run, at tt, ss_cold and ff with 85 C and low supplies, and the small-input testbench with trapezoidal integration. P4 is repaired together with the small-input row, the work that follows this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The whole run used 360 CPU-minutes (80 minutes on eight cores), so on two cores it would miss CI's 120 minutes. The model testbench's transistor reference repeated the conversion testbench's five windows at every corner, and no integration setting but the gear step had been weighed.
+     - Serious
+     - @@P1
+     - @@P1COVER
+   * - P2
+     - Sleep cleared the take flags of the logic at once but the accumulator, code and valid only on rst_n, so a sleep edge just before the edge that sets valid could give a valid with a code mixed from two windows.
+     - Serious
+     - The take flags, the sum, code and valid are cleared by the same synchronized sleep. Sleep clears code to 0 and ends valid at once, and a window that has ended before its valid is lost. The datasheet states both (failure note on sleep near a valid edge).
+     - Row logic_bench, case sleep_valid (sleep from 28.5 ns to 1 ps before the edge that sets valid, during valid, and in back-to-back windows). The testbench is zero-delay RTL, so it shows the rule and not a sleep edge inside a flip-flop's recovery window. Rows flow_recovery and flow_removal time the synchronized resets.
+   * - P3
+     - A sleep pulse shorter than the flip-flops' minimum pulse width could clear bias_en and leave ready set, after which bias_fast stayed on until the next sleep and every code was off.
+     - Serious
+     - The wake sequence continues only from its boosting, settling and settled states and restarts the wake-up from any other state. The datasheet requires sleep and rst_n pulses of at least 1 ns, above the 0.85 ns minimum pulse width of the synchronizers' reset pins in the kit's slow library.
+     - Row logic_bench, case wake_forced, which forces each of the 512 states of the wake registers and checks every edge of the recovery.
+   * - P4
+     - Six small levels read 0.28 LSB at tt and 0.46 LSB at ss_cold away from zero against the line through their outer levels, and the project's first small-input window opened while the tail was still settling.
+     - Serious
+     - Carried by the work on small inputs that follows this one: every window after the bias has settled, the pull's path found, and the coupling through the converter removed at its cause.
+     - Pending row small_input (biltick:spec:small_input).
+   * - P5
+     - The linearity record's floor margin moved by 6.5 dB at ff_hot when the step was halved from 0.05 to 0.025 ns, and at the converged step the floor at ss_cold stood at the row's 10 dB.
+     - Serious
+     - @@P5
+     - @@P5COVER
+   * - P6
+     - In a fresh clone ``make`` stopped because the drawn core had not been drawn.
+     - Minor
+     - Every make target that simulates depends on the layout it simulates, the default target included.
+     - pytest: make's dry run of every simulating target draws the core before its first simulation, and a target without that dependency is caught.
+   * - P7
+     - Statements that the files contradicted: the tail error without mismatch in the pending list, the 0.5 ns record behind the stretch row, the core of the crossings record, the held-out fit's whole run, locked figures moved by the step without a note, ring_frequency said to time a single ring, and the flow's hold row reporting the removal path.
+     - Minor
+     - @@P7
+     - Reading each corrected file against its record.
+   * - P8
+     - The logic testbench's ten release phases of rst_n and sleep are one case run ten times in zero-delay RTL, so they cannot fail on a release inside a flip-flop's recovery window.
+     - Minor
+     - Stated here. The release near a clock edge is timed by rows flow_recovery and flow_removal on the routed logic. A gate-level simulation of the routed netlist with its delays is the check that would show it, and it has not been run.
+     - Rows flow_recovery and flow_removal.
+   * - P9
+     - The three attempts against model_sndr ran before the fit was moved off the comparison levels and before the 0.05 ns step, which moves the SNDR by 0.3 to 0.7 dB.
+     - Minor
+     - The attempts were run again on the present fit (Real-number model, Quantization of single conversions). At 40 kohm the SNDR reads 49.87 dB at tt and 49.49 dB at ss_cold. At 34 kohm it reads 50.50 and 51.15 dB, but 49.76 dB at ff_hot, where the sine's third harmonic reaches -53.8 dBc. Two attempts count on the present fit, so the row stays open and is not shown out of reach.
+     - Pending row model_sndr.

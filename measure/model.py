@@ -1,5 +1,5 @@
 """Model testbenches: block simulations at one corner and the real-number model fitted to them, run either
-beside the whole circuit's five-level conversion or alone for its own full-code records."""
+beside the whole circuit's five-level conversion or alone for the model's full-code records."""
 
 import argparse
 import os
@@ -16,6 +16,8 @@ from measure.records import RecordError, column, environment, read
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model"
 CONVERSION_DECK = ROOT / "benches" / "conversion.sp"
+# built once by make, because each build takes about 40 s of one core and the testbenches only run it
+MODEL_BUILD = ROOT / "build" / "model_sim"
 STEPS_PER_PERIOD = 2 * phase.STAGES
 RING_CURRENT = 8.5e-6
 
@@ -262,21 +264,23 @@ def fit(folder, header, netlist, corner, supply):
     return path, figures
 
 
-def built_model(folder):
-    model_folder = folder / "model_sim"
-    model_folder.mkdir(exist_ok=True)
-    model_sim.build(model_folder)
-    return model_folder
+def built_model():
+    """The model's testbench as make built it, refused when it was built from other sources."""
+    digest = MODEL_BUILD / "sources.sha256"
+    if not (MODEL_BUILD / "simulator").is_file() or not digest.is_file():
+        raise RecordError(f"{MODEL_BUILD} holds no built model testbench; run make model")
+    if digest.read_text().strip() != model_sim.sources_digest():
+        raise RecordError(f"the model testbench in {MODEL_BUILD} was built from other sources; run make model")
+    return MODEL_BUILD
 
 
 # full code, model alone
 
 def full_code(folder, params):
-    model_folder = built_model(folder)
     ramp_levels = model_sim.ramp_levels()
-    ramp = model_sim.run(model_folder, params, "ramp")
+    ramp = model_sim.run(built_model(), params, "ramp", out=folder / "ramp_codes.txt")
     sine_cycles = model_sim.sine_cycles(model_sim.SINE_COUNT)
-    sine = model_sim.run(model_folder, params, "sine", cycles=sine_cycles)
+    sine = model_sim.run(built_model(), params, "sine", cycles=sine_cycles, out=folder / "sine_codes.txt")
     with open(folder / "model_ramp.txt", "w") as table:
         table.write("level_v code\n")
         table.writelines(f"{level:.6f} {code}\n" for level, code in zip(ramp_levels, ramp))
@@ -302,7 +306,8 @@ def agreement(folder, params, header, netlist, supply):
     log = simulate(CONVERSION_DECK, folder, header, netlist)
     transistor_codes, figures = conversion.report(folder, supply, log)
     transistor_codes = transistor_codes[:len(COMPARISON_LEVELS)]
-    model_codes = model_sim.run(built_model(folder), params, "levels", levels=COMPARISON_LEVELS)
+    model_codes = model_sim.run(built_model(), params, "levels", levels=COMPARISON_LEVELS,
+                                out=folder / "levels_codes.txt")
     with open(folder / "model_levels.txt", "w") as table:
         table.write("level_v transistor_code model_code\n")
         for level, transistor, model in zip(COMPARISON_LEVELS, transistor_codes, model_codes):
@@ -313,7 +318,8 @@ def agreement(folder, params, header, netlist, supply):
     return figures
 
 
-PARTS = {"conversion": "the whole circuit's conversion at the comparison levels, with the model at the same levels",
+PARTS = {"conversion": "the whole circuit's conversion at the comparison levels, the model at the same levels, "
+                       "and the model's ramp and sine",
          "fullcode": "the model's ramp and sine, no transistor simulation beyond the fit"}
 
 
@@ -332,6 +338,7 @@ def main(argv=None):
         figures.update(full_code(folder, params))
     else:
         figures.update(agreement(folder, params, header, netlist, supply))
+        figures.update({f"model_{name}": value for name, value in full_code(folder, params).items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -13,7 +13,7 @@ from measure.records import RecordError
 
 ROOT = model_sim.ROOT
 CORNERS = ("tt", "ss_cold", "ff_hot")
-DEFAULT_PARAMS = [f"build/signoff/biltick/spec/model_fullcode/{corner}/model_params.txt" for corner in CORNERS]
+DEFAULT_PARAMS = [f"build/signoff/biltick/spec/conversion/{corner}/model_params.txt" for corner in CORNERS]
 OUT = "build/model_records"
 SEEDS = range(1, 21)
 JOBS = 2

@@ -1,7 +1,10 @@
 """Building and running the real-number model's record testbench in Icarus or Verilator."""
 
+import argparse
+import hashlib
 import pathlib
 import subprocess
+import sys
 
 from measure.records import RecordError
 
@@ -24,6 +27,14 @@ FAILURE_MARKS = ("FATAL", "%Fatal", "%Error", "VVP ERROR", "error:")
 def sources():
     return [ROOT / "model" / "biltick_model.sv", ROOT / "model" / "biltick_model_tb.sv",
             *sorted((ROOT / "rtl").glob("*.sv"))]
+
+
+def sources_digest():
+    """One digest of every source of the testbench, so that a build can be matched to its sources."""
+    digest = hashlib.sha256()
+    for path in sources():
+        digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
 
 
 def is_prime(value):
@@ -84,6 +95,7 @@ def build(workdir, simulator=SIMULATOR):
     _call(command, workdir / "build.log", workdir)
     if not executable.is_file():
         raise RecordError(f"{simulator} left no {executable}")
+    (workdir / "sources.sha256").write_text(sources_digest() + "\n")
     marker.write_text(simulator + "\n")
     return executable
 
@@ -147,3 +159,18 @@ def run(workdir, params_path, mode, count=None, levels=None, cycles=None, out=No
     command = ["vvp", "-n", executable] if simulator == "icarus" else [executable]
     _call(command + arguments, out.with_suffix(".log"), workdir)
     return read_codes(out, expected)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Builds the model's record testbench into a folder.")
+    parser.add_argument("folder", type=pathlib.Path)
+    parser.add_argument("--simulator", choices=SIMULATORS, default=SIMULATOR)
+    arguments = parser.parse_args(argv)
+    build(arguments.folder, arguments.simulator)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as error:
+        sys.exit(f"model_sim: {error}")

@@ -29,7 +29,7 @@ foreach level -0.225 -0.15 -0.05 0.05 0.15 0.225
   let negative = 0.7 - $level/2
   alter vinp dc = $&positive
   alter vinn dc = $&negative
-  * 0.05 ns, as in every testbench that reads ring phases (failure note on the ring lock)
+  * trapezoidal at 0.05 ns, as in every testbench that reads ring phases (Integration settings, Ring phases)
   tran 0.05n 255n 0 0.05n
   wrdata ring_release_{$level}.txt v(ring_run_source) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7) v(ta8) v(ta9) v(ta10) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10) xvi:ra#branch xvi:rb#branch
 end

@@ -6,7 +6,7 @@ CROSSINGS := ff_hot_low,ff_cold_rc_high,ss_cold_rc_low
 .PHONY: crossings mismatch mismatch_rings mismatch_small_input rails
 
 # each block's shortest testbench at the crossings of the specification's ranges
-crossings: logic layout
+crossings: logic layout model
 	$(SIGNOFF) sim sweeps/crossings.toml ring_frequency power_down vi_offset vi_linearity wake conversion small_input \
 		--corner $(CROSSINGS) --samples 0 -j $(SWEEP_JOBS) --out build/sweeps/crossings
 

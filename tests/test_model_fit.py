@@ -257,3 +257,15 @@ def test_model_testbench_needs_its_part(argv):
     with pytest.raises(SystemExit) as failure:
         model.main(argv)
     assert failure.value.code != 0
+
+
+def test_model_build_is_refused_when_missing_or_built_from_other_sources(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "MODEL_BUILD", tmp_path)
+    with pytest.raises(records.RecordError, match="no built model testbench"):
+        model.built_model()
+    (tmp_path / "simulator").write_text("verilator\n")
+    (tmp_path / "sources.sha256").write_text("0" * 64 + "\n")
+    with pytest.raises(records.RecordError, match="other sources"):
+        model.built_model()
+    (tmp_path / "sources.sha256").write_text(model.model_sim.sources_digest() + "\n")
+    assert model.built_model() == tmp_path
