@@ -20,7 +20,11 @@ vring_run ring_run_source 0 pwl(0 0 400n 0 400.1n {vdd} 600n {vdd} 600.1n 0)
 .control
 set num_threads=1
 save v(xdut.ra) v(xdut.rb) v(xdut.xbias.rrep) v(vdd) i(vavdd) i(vvdd) i(viref_pin)
+* Trapezoidal integration rings on the idle supply currents by several uA from point to point, so this
+* testbench takes gear (Integration settings, Idle and wake figures).
+option method=gear
 tran 1n 3u
+option
 
 * both rails and the reference pin, asleep
 let supply = -(i(vavdd) + i(vvdd) + i(viref_pin))

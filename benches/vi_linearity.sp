@@ -23,15 +23,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xvi:ra#branch xvi:rb#branch
-* Four whole periods of the tone follow 500 ns of settling, with 10 ns to spare because the first point
-* is saved a little after 500 ns. At ff_hot the floor beside the third harmonic stood 29.9 dB under it
-* over four periods at 0.05 ns and 23.4 dB at 0.025 ns, where 0.5 ns had needed five periods for 23.0 dB
-* (failure note on the ring lock).
-tran 0.05n 4.51u 0.5u 0.05n
+* Three whole periods of the tone and the measure's 200 ns ramp follow 500 ns of settling, with 10 ns
+* to spare because the first point is saved a little after 500 ns. Trapezoidal integration at 0.05 ns
+* is converged here: halving the step moved the third harmonic by 0.01 dB and the floor margin by
+* 0.4 dB at every corner (Integration settings, Currents integrated over ring edges).
+tran 0.05n 3.71u 0.5u 0.05n
 
 * header currents at the simulator's own time points, so that the measure integrates every ring edge
 let ia = -xvi:ra#branch
 let ib = -xvi:rb#branch
 wrdata vi_linearity.txt ia ib
+rusage all
 .endc
 .end

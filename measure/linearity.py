@@ -4,14 +4,17 @@ from measure import spectrum
 from measure.records import column, folder, read, run
 
 TONE_HZ = 1e6
+# Over three periods with 200 ns ramps the third harmonic moved by at most 0.2 dB with the start of the
+# record, where the plain fit over six periods moved by 0.5 dB (Integration settings).
+RAMP_S = 200e-9
 
 
-def differential_hd3(record, frequency):
+def differential_hd3(record, frequency, ramp=RAMP_S):
     """(third harmonic in dBc, margin of the floor beside it in dB) of ia - ib."""
     time = column(record, "time")
     current = column(record, "ia") - column(record, "ib")
-    periods = spectrum.whole_periods(time, frequency)
-    amplitudes, coefficient = spectrum.harmonic_fit(time, current, frequency, periods)
+    periods = spectrum.whole_periods(time[time <= time[-1] - ramp], frequency)
+    amplitudes, coefficient = spectrum.harmonic_fit(time, current, frequency, periods, ramp)
     return spectrum.harmonic_dbc(amplitudes), spectrum.floor_margin_db(coefficient, periods)
 
 

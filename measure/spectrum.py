@@ -30,12 +30,16 @@ def _cut(time, signal, end):
     return time, signal, weights
 
 
-def harmonic_fit(time, signal, frequency, periods):
+def harmonic_fit(time, signal, frequency, periods, ramp=0.0):
     """Offset, ramp and harmonics 1 to HARMONICS at exactly the tone frequency, fitted over whole periods.
 
     The fit is weighted by each point's share of time, so that it integrates the
     record as the simulator resolved it. Ring edges are far narrower than any
     uniform sample step, and sampling would fold them onto the tone.
+    With ramp above zero the fit spans the whole periods and ramp more, and its
+    weights rise and fall linearly over ramp at both ends. No whole number of
+    tone periods holds a whole number of ring edges, and the ramps keep the edge
+    train cut at the record's ends out of the harmonics and the floor.
     Returns the harmonic amplitudes and a function that gives the record's
     Fourier coefficient at any multiple of 1/(periods/frequency) after the offset and ramp.
     """
@@ -43,8 +47,12 @@ def harmonic_fit(time, signal, frequency, periods):
     signal = numpy.asarray(signal, dtype=float)
     if len(time) != len(signal) or len(time) < 64:
         raise RecordError(f"{len(time)} samples, too few for a fit")
-    length = periods / frequency
+    length = periods / frequency + ramp
+    if time[-1] < time[0] + length * (1 - 1e-9):
+        raise RecordError(f"the record ends before {periods} periods and the ramp")
     time, signal, weights = _cut(time, signal, time[0] + length)
+    if ramp > 0:
+        weights = weights * numpy.clip(numpy.minimum(time - time[0], time[-1] - time) / ramp, 0, 1)
     cycles = (time - time[0]) * frequency
     columns = [numpy.ones_like(cycles), cycles - periods / 2]
     for harmonic in range(1, HARMONICS + 1):
@@ -58,7 +66,7 @@ def harmonic_fit(time, signal, frequency, periods):
     residual = signal - basis[:, :2] @ solution[:2]
 
     def coefficient(index):
-        return numpy.sum(weights * residual * numpy.exp(-2j * numpy.pi * index * cycles / periods)) / length
+        return numpy.sum(weights * residual * numpy.exp(-2j * numpy.pi * index * cycles / periods)) / numpy.sum(weights)
 
     return amplitudes, coefficient
 

@@ -140,6 +140,23 @@ def test_tone_under_ring_edges_reads_its_third_harmonic(ring_mhz):
     assert margin > 10
 
 
+def test_ramped_fit_holds_the_third_harmonic_at_every_start_of_the_record():
+    record = synthetic.ring_tone_record(third_dbc=-64.0, ring_mhz=26.3, periods=4)
+    time = record["time"]
+    readings = []
+    for shift in (0.0, 137e-9, 411e-9, 730e-9):
+        keep = (time >= time[0] + shift) & (time <= time[0] + shift + 3.21e-6)
+        readings.append(linearity.differential_hd3({name: values[keep] for name, values in record.items()}, 1e6)[0])
+    assert max(readings) - min(readings) < 0.3
+    assert numpy.mean(readings) == pytest.approx(-64.0, abs=0.5)
+
+
+def test_record_without_its_ramp_fails():
+    record = synthetic.tone_record(tail=0.0)
+    with pytest.raises(records.RecordError):
+        linearity.differential_hd3(record, 1e6)
+
+
 def test_swapped_rings_read_the_same_third_harmonic():
     record = synthetic.ring_tone_record(third_dbc=-64.0, ring_mhz=26.3)
     swapped = {"time": record["time"], "ia": record["ib"], "ib": record["ia"]}

@@ -29,9 +29,13 @@ def code_record(codes, period=0.25e-6, step=2.5e-9, bits=10):
     return columns
 
 
-def tone_record(amplitude=2.4e-6, second_dbc=-40.0, third_dbc=-60.0, frequency=1e6, periods=3, step=2.5e-9):
-    """ia and ib of a differential tone with known second and third harmonics and an incoherent ring ripple."""
-    time = numpy.arange(0, periods / frequency + step / 2, step)
+def tone_record(amplitude=2.4e-6, second_dbc=-40.0, third_dbc=-60.0, frequency=1e6, periods=3, step=2.5e-9,
+                tail=200e-9):
+    """ia and ib of a differential tone with known second and third harmonics and an incoherent ring ripple.
+
+    tail is recorded beyond the whole periods, as the linearity testbench records its ramp.
+    """
+    time = numpy.arange(0, periods / frequency + tail + step / 2, step)
     phase = 2 * numpy.pi * frequency * time
     difference = amplitude * (numpy.sin(phase) + 10 ** (second_dbc / 20) * numpy.sin(2 * phase)
                               + 10 ** (third_dbc / 20) * numpy.sin(3 * phase + 0.4))
@@ -56,12 +60,12 @@ def edge_train(smooth, time, charge, width=100e-12):
 
 
 def ring_tone_record(amplitude=2.4e-6, third_dbc=-64.0, ring_mhz=27.0, common=8.5e-6, frequency=1e6,
-                     periods=3, step=5e-12, start=0.5e-6):
+                     periods=3, step=5e-12, start=0.5e-6, tail=200e-9):
     """ia and ib as two rings' edge trains whose mean currents carry a differential tone of known third harmonic.
 
     Each ring makes 22 edges a period at ring_mhz and common, about the charge of a real ring edge.
     """
-    time = start + numpy.arange(0, periods / frequency + step / 2, step)
+    time = start + numpy.arange(0, periods / frequency + tail + step / 2, step)
     phase = 2 * numpy.pi * frequency * time
     difference = amplitude * (numpy.sin(phase) + 10 ** (-50 / 20) * numpy.sin(2 * phase + 1.0)
                               + 10 ** (third_dbc / 20) * numpy.sin(3 * phase + 0.4))
