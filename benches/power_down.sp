@@ -21,9 +21,11 @@ vring_run ring_run_source 0 pwl(0 0 400n 0 400.1n {vdd} 600n {vdd} 600.1n 0)
 set num_threads=1
 save v(xdut.ra) v(xdut.rb) v(xdut.xbias.rrep) v(vdd) i(vavdd) i(vvdd) i(viref_pin)
 * Trapezoidal integration rings on the idle supply currents by several uA from point to point, so this
-* testbench takes gear (Integration settings, Idle and wake figures).
+* testbench takes gear. At 8 ns halving the step moved the sleep current by at most 0.23 % and halving
+* reltol by 0.97 % (Integration settings, Idle and wake figures). The options in force are printed
+* after the analysis, because before it ngspice prints its default method.
 option method=gear
-tran 1n 3u
+tran 8n 3u 0 8n
 option
 
 * both rails and the reference pin, asleep

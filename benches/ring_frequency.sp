@@ -20,11 +20,11 @@ vring_run ring_run_source 0 pwl(0 0 400n 0 400.1n {vdd})
 .control
 set num_threads=1
 save v(ta0) v(tb0) v(avdd) v(xdut.vhdr) v(xdut.ra) v(xdut.rb) v(xdut.xbias.rrep)
-* a ring top settles within tens of ns of a current step, so 300 ns follow the release and the
-* input step, and 450 ns hold five periods of the slower ring at ss_cold, where it runs near 15 MHz
-option method=gear
-tran 1n 1.9u
-option
+* A ring top settles within tens of ns of a current step, so 300 ns follow the release and the
+* input step, and 450 ns hold five periods of the slower ring at ss_cold, where it runs near 15 MHz.
+* Trapezoidal at 2 ns moved no figure by more than 0.6 % with its step or reltol halved (Integration
+* settings, Idle and wake figures).
+tran 2n 1.9u 0 2n
 
 * five periods of each ring in each state
 meas tran period_a_pos trig v(ta0) val=0.9 rise=1 td=0.7u targ v(ta0) val=0.9 rise=6 td=0.7u

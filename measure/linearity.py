@@ -4,8 +4,9 @@ from measure import spectrum
 from measure.records import column, folder, read, run
 
 TONE_HZ = 1e6
-# Over three periods with 200 ns ramps the third harmonic moved by at most 0.2 dB with the start of the
-# record, where the plain fit over six periods moved by 0.5 dB (Integration settings).
+# Over three periods with 200 ns ramps the third harmonic moved by at most 0.04 dB with the start of the
+# record, where the plain fit over six periods scattered by 0.5 dB at tt and 0.75 dB at ss_cold
+# (Integration settings, Currents integrated over ring edges).
 RAMP_S = 200e-9
 
 
