@@ -42,6 +42,7 @@ Results
 The figures below come from the design of commit c8b1b78: the extracted V/I core, every other block as its transistor schematic with estimated wire loads, the logic with its reset and sleep synchronisers, and every phase-reading testbench at a maximum step of 0.05 ns.
 They were run on 2026-12-22 and 2026-12-23, one thread a simulation, as ``signoff sim sweeps/crossings.toml BENCH --corner ff_hot_low,ff_cold_rc_high,ss_cold_rc_low --samples 0`` in two commands: conversion first (started 23:16 UTC with ``make crossings``, whose other testbenches were stopped and rerun), then ring_frequency, power_down, vi_offset, vi_linearity, wake and small_input (started 00:34 UTC, ``-j 3``).
 Both commands ran while other simulations shared the eight cores, so the times below are wall times of single-thread runs and bound their CPU times from above.
+These figures are stale for the present testbenches: they were not rerun after the move to trapezoidal integration at 0.05 ns (Integration settings), to the linearity measure's ramped fit over three periods and to the wake testbench's two codes.
 
 .. list-table:: Figures at the crossings
    :header-rows: 1

@@ -298,7 +298,7 @@ signoff's own tables label that mixed netlist "schematic".
 The model rows come from the real-number model, fitted at each corner to block simulations of that corner.
 n/a marks a corner at which a row is not judged.
 
-The figures of the table below come from the whole sign-off run of commit c8b1b78 (``bash .ci/run`` in a clean clone on 2026-12-23, every testbench that reads ring phases at a maximum step of 0.05 ns, ``signoff run signoff/biltick.toml`` and ``signoff run signoff/vi_core.toml``).
+The figures of the table below come from the whole sign-off run of commit 1287e72 (``bash .ci/run`` in a clean clone with an empty HOME on 2026-12-23, ``signoff run signoff/biltick.toml`` and ``signoff run signoff/vi_core.toml``), with the integration settings of the reference manual's page on them: trapezoidal integration at 0.05 ns in every testbench that reads ring phases or ring-edge currents, gear at 8 ns for the idle currents.
 
 .. list-table:: Macro
    :header-rows: 1
@@ -349,23 +349,23 @@ The figures of the table below come from the whole sign-off run of commit c8b1b7
    * - Phase difference of two single conversions at one level (LSB)
      - repeat_phase
      - at most 0.05
-     - 0.0000
-     - 0.0014
-     - 0.0044
+     - 0.0001
+     - 0.0016
+     - 0.0032
      - extracted core
    * - Active power of both rails, logic excluded (uW)
      - active_power
      - at most 280
-     - 130.8
+     - 130.9
      - n/a
      - n/a
      - extracted core
    * - Largest departure of the window phase at +0.3, -0.3, +1.2 and -3.2 mV from the line through -16 and +16 mV (LSB)
      - small_input
      - at most 0.25
-     - 0.2263
-     - 0.4041
-     - 0.0663
+     - 0.2256
+     - 0.4019
+     - 0.0687
      - extracted core
    * - Voltage across the main tail and its cascode at +FS (V)
      - tail_headroom
@@ -377,23 +377,23 @@ The figures of the table below come from the whole sign-off run of commit c8b1b7
    * - V/I third harmonic, 400 mVpp differential at 1 MHz, loaded by the rings (dBc)
      - vi_hd3
      - at most -54
-     - -65.65
-     - -68.87
-     - -60.40
+     - -65.24
+     - -68.09
+     - -60.23
      - extracted core
    * - V/I third harmonic, stretch target (dBc)
      - vi_hd3_stretch
      - at most -66 (stretch)
-     - -65.65
+     - -65.24
      - n/a
      - n/a
      - extracted core
    * - Spectral floor beside the third harmonic, below it (dB)
      - floor_margin
      - at least 10
-     - 18.31
-     - 13.68
-     - 29.88
+     - 47.71
+     - 46.76
+     - 63.49
      - extracted core
    * - V/I input-referred offset, sigma of 50 mismatch samples, untrimmed (mV)
      - vi_offset
@@ -405,37 +405,37 @@ The figures of the table below come from the whole sign-off run of commit c8b1b7
    * - Highest ring frequency at full scale (MHz)
      - ring_frequency
      - at most 50
-     - 25.16
-     - 23.96
-     - 25.41
+     - 25.25
+     - 24.04
+     - 25.59
      - extracted core
    * - Voltage across the PMOS that feeds the header replica at +FS (V)
      - vhdr_headroom
      - at least 0.2
      - 1.03
-     - 0.4416
+     - 0.4417
      - 1.768
      - extracted core
    * - Header replica top above the ring tops at full scale (V)
      - header_margin
      - at least 0.08
-     - 0.3043
-     - 0.3966
-     - 0.1289
+     - 0.3042
+     - 0.3964
+     - 0.1294
      - extracted core
    * - Power-down current of both rails and the iref pin, logic excluded (nA)
      - sleep_current
      - at most 300
      - n/a
      - n/a
-     - 9.137
+     - 9.121
      - extracted core
    * - Power-down current, stretch target (nA)
      - sleep_current_stretch
      - at most 100 (stretch)
      - n/a
      - n/a
-     - 9.137
+     - 9.121
      - extracted core
    * - Largest voltage across a 1.8 V device, entering sleep and asleep (V)
      - device_stress_sleep
@@ -454,9 +454,9 @@ The figures of the table below come from the whole sign-off run of commit c8b1b7
    * - Wake-up from the fall of sleep to a code within 2 LSB of settled (us)
      - wake_time
      - at most 1.5
-     - 1.2
-     - 1.2
-     - 1.2
+     - 1.22
+     - 1.22
+     - 1.22
      - extracted core
    * - Rings that start latched or in common mode, of two (rings)
      - ring_start
@@ -468,9 +468,9 @@ The figures of the table below come from the whole sign-off run of commit c8b1b7
    * - Tail current error when the first window opens (%)
      - tail_error
      - at most 0.5
-     - 0.175
-     - 0.1963
-     - 0.3028
+     - 0.182
+     - 0.2042
+     - 0.2704
      - extracted core
    * - Requests of the wake sequence that gave no code (codes)
      - missed_requests
@@ -511,15 +511,15 @@ The figures of the table below come from the whole sign-off run of commit c8b1b7
      - model_inl_full
      - at most 2
      - 0.6027
-     - 1.0000
-     - 0.808
+     - 0.8305
+     - 0.914
      - model
    * - SNDR of single conversions of a full-scale sine (dB)
      - model_sndr
      - at least 49.9
-     - 48.62
-     - 48.51
-     - 50.26
+     - 48.64
+     - 48.50
+     - 50.13
      - model
    * - Failures of the self-checking logic testbench around the model (failures)
      - logic_bench
@@ -538,28 +538,28 @@ The figures of the table below come from the whole sign-off run of commit c8b1b7
    * - Worst setup slack of the routed logic, slow and fast libraries, 5 % derate (ns)
      - flow_setup
      - at least 0
-     - 1.0204
+     - 0.9688
      - n/a
      - n/a
      - routed logic
    * - Worst hold slack of the routed logic, slow and fast libraries, 5 % derate (ns)
      - flow_hold
      - at least 0
-     - 0.1159
+     - 0.1224
      - n/a
      - n/a
      - routed logic
    * - Worst recovery slack of the synchronised resets, slow and fast libraries, 5% derate (ns)
      - flow_recovery
      - at least 0
-     - 7.2622
+     - 7.0672
      - n/a
      - n/a
      - routed logic
    * - Worst removal slack of the synchronised resets, slow and fast libraries, 5% derate (ns)
      - flow_removal
      - at least 0
-     - 0.1159
+     - 0.1224
      - n/a
      - n/a
      - routed logic
@@ -573,6 +573,9 @@ The figures of the table below come from the whole sign-off run of commit c8b1b7
 
 The logic and flow rows have no process corner and are listed under tt.
 The logic testbench and the reset test simulate the RTL, and one flow run times the kit's slow and fast Liberty libraries itself.
+The flow's hold figure takes in the removal checks of the synchronised resets, so its worst path is a removal path (0.12 ns), and the hold slack of the data pins alone is 0.19 ns (printed as data_hold_slack_ns).
+
+The third harmonic at tt, -65.24 dBc, moved by at most 0.04 dB over halvings of the step and reltol, records of three to five periods and starts of the record moved by up to 300 ns, so the stretch target of -66 dBc is missed by 0.76 dB (Integration settings, Currents integrated over ring edges).
 
 The drawn core is judged by its own sign-off run, ``signoff run signoff/vi_core.toml``, described in Drawn V/I core.
 
@@ -614,14 +617,14 @@ Plots
 -----
 
 The plots other than the layout are made by ``python3 doc/plots.py --run build/signoff/biltick --out doc`` from the folder of the whole run, or one at a time by naming them (``python3 doc/plots.py --help`` lists them).
-Those in this datasheet were made from the whole run of commit c31dc55, at the earlier time step of 0.5 ns and before the reset synchronisers, and were not redrawn from the run of commit c8b1b78 that the tables give.
+Those in this datasheet were drawn by doc/plots.py from the run folders of the whole run of commit 1287e72 that the tables give.
 The PNG files are generated, and each caption names the record it was made from.
 The script needs matplotlib, and the timing plot needs Icarus Verilog.
 
 .. figure:: transfer.png
    :width: 100%
 
-   Transfer curve of the model over a ramp of 4096 levels across full scale at each corner, with the transistor codes at the five levels -FS, -FS/2, 0, +FS/2 and +FS (record model_ramp.txt of the testbench model_fullcode and model_levels.txt of the testbench model).
+   Transfer curve of the model over a ramp of 4096 levels across full scale at each corner, with the transistor codes at the five levels -FS, -FS/2, 0, +FS/2 and +FS (records model_ramp.txt and model_levels.txt of the conversion testbench).
 
 .. figure:: dnl_inl.png
    :width: 100%
@@ -642,7 +645,7 @@ The script needs matplotlib, and the timing plot needs Icarus Verilog.
 .. figure:: wake_up.png
    :width: 100%
 
-   Wake-up at tt and +FS from the transistors, with one request before ready and one during each of the first two windows.
+   Wake-up at tt and +FS from the transistors, with one request before ready and one during the first window.
    The tail copy is the current of the sink-bias leg of the bias block, four tail units on vtail under a cascode on vcas, which follows both lines as the tails do.
    The plot was made from the wake run at tt of the whole run (record wake.txt).
 

@@ -226,8 +226,8 @@ The landing on codes around zero was read with its records, the whole run was re
    * - P1
      - The whole run used 360 CPU-minutes (80 minutes on eight cores), so on two cores it would miss CI's 120 minutes. The model testbench's transistor reference repeated the conversion testbench's five windows at every corner, and no integration setting but the gear step had been weighed.
      - Serious
-     - @@P1
-     - @@P1COVER
+     - The conversion testbench simulates the five levels and the repeat once a corner, fits the model at the same corner on levels held out of the five, compares the model's codes and makes the model's ramp and sine. The model testbench and its transistor reference are removed, and model_fullcode runs at tt alone as the short target of the ring-load fault (row model_span_typical). A study by kind of figure keeps trapezoidal integration at 0.05 ns for ring phases and ring-edge currents, trapezoidal at 2 ns for ring_frequency and gear at 8 ns for the idle currents (Integration settings). At 0.05 ns nearly every time point lies at the maximum step, so a testbench costs by the time it simulates. The linearity record shrank to three periods with a ramped fit, the wake testbench ends after its second code, and the model's testbench is built once by make.
+     - The whole run of commit 1287e72: 24.3 minutes and 136 CPU-minutes on 8 cores, against 200 CPU-minutes and the 30-minute aim, with the README's table of each testbench's time at each corner from the rusage report of every deck.
    * - P2
      - Sleep cleared the take flags of the logic at once but the accumulator, code and valid only on rst_n, so a sleep edge just before the edge that sets valid could give a valid with a code mixed from two windows.
      - Serious
@@ -246,8 +246,8 @@ The landing on codes around zero was read with its records, the whole run was re
    * - P5
      - The linearity record's floor margin moved by 6.5 dB at ff_hot when the step was halved from 0.05 to 0.025 ns, and at the converged step the floor at ss_cold stood at the row's 10 dB.
      - Serious
-     - @@P5
-     - @@P5COVER
+     - vi_linearity took part in the integration study, and trapezoidal integration at 0.05 ns moved its third harmonic by at most 0.24 dB at every corner when the step or reltol was halved. The plain fit over whole periods read the ring edges cut at the record's ends, so it scattered by 0.5 to 0.75 dB with the record's start and no record length converged. The measure now ramps its weights over 200 ns at both ends, and three periods read the third harmonic within 0.04 dB at every start, step and reltol tried, with the floor 39 to 75 dB under it. The third harmonic at tt reads -65.24 dBc, so the stretch row is missed by 0.76 dB on a converged figure (Integration settings, Currents integrated over ring edges).
+     - Rows vi_hd3 and floor_margin at every corner, and vi_hd3_stretch printed at tt. pytest: a ring-edge record read at four starts within 0.3 dB of each other, and a record without its ramp fails.
    * - P6
      - In a fresh clone ``make`` stopped because the drawn core had not been drawn.
      - Minor
@@ -256,7 +256,7 @@ The landing on codes around zero was read with its records, the whole run was re
    * - P7
      - Statements that the files contradicted: the tail error without mismatch in the pending list, the 0.5 ns record behind the stretch row, the core of the crossings record, the held-out fit's whole run, locked figures moved by the step without a note, ring_frequency said to time a single ring, and the flow's hold row reporting the removal path.
      - Minor
-     - @@P7
+     - The pending list gives the tail error of the whole run and marks its mismatch record as made on an earlier design, and the stretch row's figure is the converged one. The README says that the crossings ran on the extracted core and that those records are stale. The model record says that the whole run of commit c8b1b78 was the first with the held-out fit. The failure note on the ring lock lists the locked figures that the step moved and says that ring_frequency runs both rings about 9 MHz apart. The flow prints the hold slack of the data pins apart from the removal checks, which the flow's hold figure takes in (0.19 against 0.12 ns).
      - Reading each corrected file against its record.
    * - P8
      - The logic testbench's ten release phases of rst_n and sleep are one case run ten times in zero-delay RTL, so they cannot fail on a release inside a flip-flop's recovery window.

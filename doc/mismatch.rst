@@ -5,6 +5,9 @@ The mismatch records are run outside CI by ``make mismatch``, from the configura
 It includes the sign-off configuration and adds rows with fixed-seed mismatch samples at tt.
 The samples draw device mismatch only (the kit's mismatch models), at the typical process, 1.8 V, 3.3 V and 27 C.
 
+Each record below names the design and testbench that it was run with, and none has been rerun since the testbenches moved to trapezoidal integration at 0.05 ns (Integration settings), the linearity measure to its ramped fit over three periods, the wake testbench to two codes, and the logic to clearing code and valid on sleep.
+The wake-up and linearity records are older still, made before the converged step, and they are stale for the present testbenches.
+
 Ring pair
 ---------
 

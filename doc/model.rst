@@ -155,8 +155,7 @@ The folder of conversion also keeps model_levels.txt (transistor and model codes
 Results
 -------
 
-The whole sign-off run of commit c31dc55 (``bash .ci/run`` in a clean clone, 2026-12-22) gave the figures below; the run of commit 62cf01d before it gave the same.
-Both fitted the rings at the comparison levels themselves, and the full-code figures were then printed by the bench model.
+The whole sign-off run of commit 1287e72 (``bash .ci/run`` in a clean clone with an empty HOME, 2026-12-23) gave the figures below, from the conversion testbench at each corner, with the fit held out of the comparison levels and its ring release at trapezoidal integration and 0.05 ns (Integration settings, Ring phases).
 
 .. list-table::
    :header-rows: 1
@@ -166,40 +165,45 @@ Both fitted the rings at the comparison levels themselves, and the full-code fig
      - ss_cold
      - ff_hot
    * - Transistor codes, -FS to +FS
-     - -158 -79 0 79 158
-     - -150 -75 0 75 150
+     - -158 -78 0 78 158
+     - -150 -76 0 76 150
      - -176 -87 0 87 176
    * - Model codes, -FS to +FS
      - -158 -79 0 79 158
-     - -149 -74 0 74 149
-     - -175 -88 0 88 176
-   * - model.error_lsb
-     - 0
+     - -150 -75 0 75 150
+     - -176 -88 0 88 176
+   * - conversion.model_error_lsb
      - 1
      - 1
-   * - model.span_codes
+     - 1
+   * - conversion.model_span_codes
      - 316
-     - 298
-     - 351
-   * - model.inl_full_lsb
-     - 0.77
+     - 300
+     - 352
+   * - conversion.model_inl_full_lsb
      - 0.60
-     - 1.17
-   * - model.dnl_full_lsb, model.missing_codes
-     - 1.00, 6
-     - 1.00, 4
-     - 1.00, 4
-   * - model.sndr_db (model.enob_bits)
-     - 48.29 (7.73)
-     - 48.65 (7.79)
-     - 49.54 (7.94)
+     - 0.83
+     - 0.91
+   * - conversion.model_dnl_full_lsb, conversion.model_missing_codes
+     - 1.00, 9
+     - 1.00, 5
+     - 1.00, 10
+   * - conversion.model_sndr_db (conversion.model_enob_bits)
+     - 48.64 (7.79)
+     - 48.50 (7.76)
+     - 50.13 (8.03)
    * - Largest residual of the cubic fit of a ring current (nA)
-     - 0.029
-     - 0.024
-     - 0.036
+     - 0.096
+     - 0.079
+     - 0.106
+   * - Largest residual of a ring's frequency quadratic (ppm) and start-delay line (ps) at its fit levels
+     - 550, 131
+     - 985, 140
+     - 843, 259
 
 Every missing code is a place where both rings cross a whole step at the same input, so the code steps by 2 there.
-The model's phases at +FS at tt are 442.06 and 284.81 steps against the transistors' 442.13 and 284.82, and the largest code difference comes from the faster ring at ss_cold and ff_hot, whose frequency over the first 250 ns after release is up to 0.2 % under its frequency over a whole window (failure note "Longer ring release record fitted worse").
+Each difference of one code lies at -FS/2 or +FS/2, where the transistor phases read 78.66 to 78.68 LSB at tt and 75.18 to 75.19 LSB at ss_cold, within a third of a step of the next whole code.
+model_fullcode at tt, the target of the planted ring-load fault, read the same span (316 codes) from its own fit in the same run.
 
 Held-out fit at tt
 ~~~~~~~~~~~~~~~~~~
@@ -339,11 +343,10 @@ The drawn core keeps 50 kohm, and the row stays open, not out of reach.
 Records outside CI
 ------------------
 
-``make model_records`` runs the ramp and the sine on the parameter files of the last whole run (build/signoff/biltick/spec/model_fullcode/CORNER/model_params.txt), nominal and over 20 draws of ring mismatch with fixed seeds (1 to 20).
+``make model_records`` runs the ramp and the sine on the parameter files of the last whole run (build/signoff/biltick/spec/conversion/CORNER/model_params.txt), nominal and over 20 draws of ring mismatch with fixed seeds (1 to 20).
 Each draw sets ring_a_scale and ring_b_scale to 1 plus a normal draw of sigma 0.36 % and 0.33 %, the sigmas of ring A and ring B at 8.5 uA in the mismatch record (Mismatch records, Ring pair).
 
-The records below were made on 2026-12-22 by ``make model_records`` on the parameter files of the whole run of commit c31dc55 (63 runs, about 3.7 minutes of CPU time on two processes).
-The same target on the parameter files of the run of commit 62cf01d, which differ from them in the ninth digit, gave the same table.
+The records below were made on 2026-12-23 by ``make model_records`` on the parameter files of the whole run of commit 1287e72, which the conversion testbench writes at each corner (63 runs, 3.3 minutes of CPU time on two processes).
 
 .. list-table:: Model over 20 ring mismatch draws, single conversions
    :header-rows: 1
@@ -356,60 +359,60 @@ The same target on the parameter files of the run of commit 62cf01d, which diffe
      - Greatest
    * - tt
      - SNDR (dB)
-     - 48.29
-     - 48.10
-     - 48.55
-     - 49.16
+     - 48.64
+     - 48.32
+     - 48.51
+     - 48.87
    * - tt
      - INL (LSB)
-     - 0.77
-     - 0.61
+     - 0.60
+     - 0.60
      - 0.83
      - 1.00
    * - tt
      - missing codes
-     - 6
-     - 1
-     - 5.2
-     - 14
-   * - ss_cold
-     - SNDR (dB)
-     - 48.65
-     - 47.61
-     - 48.11
-     - 48.52
-   * - ss_cold
-     - INL (LSB)
-     - 0.60
-     - 0.67
-     - 0.86
-     - 1.00
-   * - ss_cold
-     - missing codes
-     - 4
-     - 2
-     - 5.5
      - 9
+     - 2
+     - 6.7
+     - 13
+   * - ss_cold
+     - SNDR (dB)
+     - 48.50
+     - 47.55
+     - 48.24
+     - 48.61
+   * - ss_cold
+     - INL (LSB)
+     - 0.83
+     - 0.58
+     - 0.81
+     - 1.00
+   * - ss_cold
+     - missing codes
+     - 5
+     - 3
+     - 5.4
+     - 12
    * - ff_hot
      - SNDR (dB)
-     - 49.54
-     - 49.08
-     - 49.48
-     - 49.95
+     - 50.13
+     - 49.02
+     - 49.53
+     - 49.93
    * - ff_hot
      - INL (LSB)
-     - 1.17
-     - 0.65
-     - 0.85
-     - 1.00
+     - 0.91
+     - 0.63
+     - 0.82
+     - 0.99
    * - ff_hot
      - missing codes
-     - 4
+     - 10
      - 3
-     - 6.7
-     - 14
+     - 6.8
+     - 11
 
-The largest DNL is 1.00 to 1.05 LSB in every draw, where both rings cross a whole step together.
+The largest DNL is 1.00 to 1.02 LSB in every draw, where both rings cross a whole step together.
 Ring mismatch moves the sum of the two phases and so the places where codes go missing, but not the average quantization error, so the SNDR stays within about 1 dB of the nominal figure.
-One draw at ff_hot reaches 49.95 dB; no draw at tt or ss_cold reaches 49.9 dB.
+One draw at ff_hot reaches 49.93 dB; no draw at tt or ss_cold reaches 49.9 dB.
 

@@ -104,7 +104,7 @@ def table(path, header, rows):
 
 
 def model_ramp(run, corner):
-    path = record_path(run, "model_fullcode", corner, "model_ramp.txt")
+    path = record_path(run, "conversion", corner, "model_ramp.txt")
     ramp, _ = table(path, ["level_v", "code"], RAMP_CODES)
     if numpy.any(numpy.diff(ramp[:, 0]) <= 0):
         raise RecordError(f"{path}: the levels do not rise on every row")
@@ -114,15 +114,15 @@ def model_ramp(run, corner):
 
 
 def model_levels(run, corner):
-    path = record_path(run, "model", corner, "model_levels.txt")
-    levels, _ = table(path, ["level_v", "transistor_code", "model_code", "transistor_phase_lsb"], len(LEVELS))
+    path = record_path(run, "conversion", corner, "model_levels.txt")
+    levels, _ = table(path, ["level_v", "transistor_code", "model_code"], len(LEVELS))
     if not numpy.allclose(levels[:, 0], LEVELS, atol=1e-6):
         raise RecordError(f"{path}: levels {levels[:, 0].tolist()}, expected {list(LEVELS)}")
     return levels
 
 
 def model_sine(run, corner):
-    path = record_path(run, "model_fullcode", corner, "model_sine.txt")
+    path = record_path(run, "conversion", corner, "model_sine.txt")
     codes, comments = table(path, ["code"], SINE_CODES)
     found = [re.fullmatch(r"#\s*cycles\s+(\d+)\s*", line) for line in comments]
     found = [int(match[1]) for match in found if match]

@@ -21,22 +21,28 @@ def log_seconds(path):
     return sum(analyses) + sum(float(value) for value in PARSING.findall(text))
 
 
+def ngspice_logs(folder):
+    """The logs of one run folder that have a deck of their name beside them."""
+    return [path for path in sorted(folder.glob("*.log")) if path.with_suffix(".sp").is_file()]
+
+
 def run_seconds(folder):
     """Seconds of every ngspice log in one run folder of a bench at a corner."""
-    logs = [path for path in sorted(folder.glob("*.log")) if path.name not in ("command.log", "post.log")]
+    logs = ngspice_logs(folder)
     if not logs:
         raise RecordError(f"{folder}: no ngspice log")
     return sum(log_seconds(path) for path in logs)
 
 
 def table(spec):
-    """{bench: {corner: seconds}} for every bench folder under spec that holds ngspice logs."""
+    """{bench: {corner: seconds}} for every bench folder under spec that holds ngspice logs, samples added up."""
     found = {}
     for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
-        bench, corner = folder.parent.name, folder.name
-        if not any(path.name not in ("command.log", "post.log") for path in folder.glob("*.log")):
+        bench, corner = folder.parent.name, folder.name.split("_sample_")[0]
+        if not ngspice_logs(folder):
             continue
-        found.setdefault(bench, {})[corner] = run_seconds(folder)
+        times = found.setdefault(bench, {})
+        times[corner] = times.get(corner, 0.0) + run_seconds(folder)
     if not found:
         raise RecordError(f"{spec}: no bench run holds an ngspice log")
     return found

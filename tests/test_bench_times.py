@@ -15,12 +15,15 @@ def write_run(spec, bench, corner, logs):
     folder.mkdir(parents=True)
     for name, text in logs.items():
         (folder / name).write_text(text)
+        if name not in ("command.log", "post.log", "levels_codes.log"):
+            (folder / name).with_suffix(".sp").write_text("deck\n")
     return folder
 
 
-def test_seconds_add_every_ngspice_log_and_skip_the_command_log(tmp_path):
+def test_seconds_add_every_ngspice_log_and_skip_the_others(tmp_path):
     folder = write_run(tmp_path, "conversion", "tt", {"conversion.log": REPORT, "ring_release.log": REPORT,
-                                                      "command.log": "codes: 1 2 3\n"})
+                                                      "command.log": "codes: 1 2 3\n",
+                                                      "levels_codes.log": "- verilator run\n"})
     assert bench_times.run_seconds(folder) == pytest.approx(2 * 149.0)
 
 
@@ -42,3 +45,9 @@ def test_empty_run_folder_fails(tmp_path):
     (tmp_path / "wake" / "tt").mkdir(parents=True)
     with pytest.raises(records.RecordError):
         bench_times.table(tmp_path)
+
+
+def test_mismatch_samples_add_up_at_their_corner(tmp_path):
+    write_run(tmp_path, "vi_offset", "tt_sample_1", {"run.log": REPORT})
+    write_run(tmp_path, "vi_offset", "tt_sample_2", {"run.log": REPORT})
+    assert bench_times.table(tmp_path) == {"vi_offset": {"tt": pytest.approx(298.0)}}

@@ -65,6 +65,10 @@ Tighter tolerances were not tried in this study. The design review's run with re
 Fix
 ---
 
-The maximum step is 0.05 ns in every testbench that reads ring phases or ring-edge currents: conversion, wake, small_input, vi_linearity, the model testbench's ring release and transistor reference, and the ring pair mismatch record. Each deck gives the reason beside its tran line. The linearity record was shortened from five to four periods of the tone, because the floor no longer needs the fifth. ring_frequency and ring_gain time a single ring over several periods, where no second ring can pull it, and keep their steps.
+The maximum step is 0.05 ns in every testbench that reads ring phases or ring-edge currents: conversion, wake, small_input, vi_linearity, the model testbench's ring release and transistor reference, and the ring pair mismatch record. Each deck gives the reason beside its tran line. The linearity record was shortened from five to four periods of the tone, because the floor no longer needs the fifth. ring_gain times a single ring. ring_frequency runs both rings, but at full scale they run about 9 MHz apart, where neither pulls the other, so both kept their steps.
 
 At the converged step a departure of 0.04 to 0.05 LSB remains at ff_hot at +/-0.8 and +/-3.2 mV, toward zero at both signs, and it moved by less than 0.01 LSB from 0.05 to 0.025 ns. At tt and ss_cold the converged step leaves a larger departure of the opposite sense, which is physical and is described in the failure note on the rings coupled through the converter.
+
+The converged step moved some locked figures by one code between the whole runs of commits c31dc55 and c8b1b78. inl read 1 LSB in place of 0 at tt and ss_cold, function_typical read 78 codes in place of 79 (the -FS/2 and +FS/2 codes at tt became -78 and 78), and model_agreement read 1 LSB in place of 0 at tt. Every one of them stays inside its limit.
+
+The study of integration settings later replaced gear at 0.05 ns by trapezoidal integration at the same step, because gear at 0.05 ns still lay 0.04 LSB from the converged phases at full scale and 0.1 LSB a ring at the model's ring release (Integration settings, Ring phases).

@@ -30,7 +30,7 @@ The V/I converter and the rings run from avdd (3.3 V), the tap buffers and the l
 | rst_n | in | vdd | Asynchronous reset, active low, which puts the macro to sleep |
 | sleep | in | vdd | 1 powers the analog down and aborts a window in progress |
 | start | in | vdd | A rising level requests one conversion. One request is kept while a window runs, during the rest time or before ready. Held high at the end of a window, it runs the next window at once with the rings left running |
-| code[9:0] | out | vdd | Two's complement code of the last window, saturated at -512 and +511 |
+| code[9:0] | out | vdd | Two's complement code of the last window, saturated at -512 and +511, and 0 after sleep or reset |
 | valid | out | vdd | One-cycle pulse with each new code, three cycles after the window's last edge |
 | ready | out | vdd | Awake and settled, on the 38th rising edge of clk after sleep falls |
 | accepted | out | vdd | One-cycle pulse on the edge that opens the window a request asked for |
@@ -39,7 +39,7 @@ A single conversion starts from held rings. ring_run rises on the edge that take
 
 ## Results
 
-All figures below are from the whole sign-off run of commit c8b1b78, made by `.ci/run` in a clean clone on 2026-12-23 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, 80 minutes and 360 CPU-minutes on 8 cores, user and system time of `.ci/run`, while records outside CI shared the same cores; verdicts SIGNOFF OPEN and SIGNOFF PASS). Every testbench that reads ring phases steps at 0.05 ns. In every transistor testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". The model rows come from the real-number model, fitted at each corner to block simulations of that corner. Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C). The datasheet (doc/datasheet.rst) gives the same figures with the operating modes, timing and plots.
+All figures below are from the whole sign-off run of commit 1287e72, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-23 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, 24.3 minutes and 136 CPU-minutes on 8 cores, user and system time of `.ci/run`, with no other simulation on the machine; verdicts SIGNOFF OPEN and SIGNOFF PASS). Every testbench that reads ring phases or ring-edge currents integrates trapezoidally at a maximum step of 0.05 ns, and the power-down testbench with gear at 8 ns (Integration settings, in doc/). In every transistor testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". The model rows come from the real-number model, fitted at each corner to block simulations of that corner. Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C). The datasheet (doc/datasheet.rst) gives the same figures with the operating modes, timing and plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -47,20 +47,20 @@ All figures below are from the whole sign-off run of commit c8b1b78, made by `.c
 | Smallest step between adjacent levels of five (codes) | at least 60 | 78 | 74 | 87 | extracted core | met |
 | Span from -FS to +FS (codes) | at least 256 | 316 | 300 | 352 | extracted core | met |
 | Endpoint INL (LSB) | at most 2 | 1 | 1 | 1 | extracted core | met |
-| Active power, both rails, logic excluded (uW) | at most 280 | 130.8 | | | extracted core | met |
-| V/I third harmonic, 400 mVpp at 1 MHz (dBc) | at most -54, stretch -66 | -65.7 | -68.9 | -60.4 | extracted core | met, stretch missed at tt |
-| Spectral floor under the third harmonic (dB) | at least 10 | 18.3 | 13.7 | 29.9 | extracted core | met |
+| Active power, both rails, logic excluded (uW) | at most 280 | 130.9 | | | extracted core | met |
+| V/I third harmonic, 400 mVpp at 1 MHz (dBc) | at most -54, stretch -66 | -65.24 | -68.09 | -60.23 | extracted core | met, stretch missed at tt by 0.76 dB (within 0.04 dB over step, reltol and record) |
+| Spectral floor under the third harmonic (dB) | at least 10 | 47.7 | 46.8 | 63.5 | extracted core | met |
 | V/I offset sigma, 50 mismatch samples (mV) | at most 3 | 2.38 | | | extracted core | met |
 | Systematic offset of the core alone, no mismatch (mV) | within 0.5 | 4.5e-8 | -4.6e-10 | -2.9e-9 | extracted core | met |
 | Power-down current, both rails and the iref pin (nA) | at most 300, stretch 100 | 5.0 | 5.1 | 9.1 | extracted core | met |
-| Wake-up to a code within 2 LSB of settled (us) | at most 1.5 | 1.2 | 1.2 | 1.2 | extracted core | met |
+| Wake-up to a code within 2 LSB of settled (us) | at most 1.5 | 1.22 | 1.22 | 1.22 | extracted core | met |
 | Rings starting latched or in common mode | 0 | 0 | 0 | 0 | extracted core | met |
-| Tail current error when the first window opens (%) | at most 0.5 | 0.17 | 0.20 | 0.30 | extracted core | met |
+| Tail current error when the first window opens (%) | at most 0.5 | 0.18 | 0.20 | 0.27 | extracted core | met |
 | Requests of the wake sequence without a code | 0 | 0 | 0 | 0 | extracted core | met |
-| Highest ring frequency at full scale (MHz) | below 50 | 25.2 | 24.0 | 25.4 | extracted core | met |
+| Highest ring frequency at full scale (MHz) | below 50 | 25.3 | 24.0 | 25.6 | extracted core | met |
 | Repeated single conversion (codes) | 0 | 0 | 0 | 0 | extracted core | met |
 | Largest departure at small inputs of both signs from the line through +/-16 mV (LSB) | at most 0.25 | 0.23 | 0.40 | 0.07 | extracted core | missed at ss_cold, pending |
-| Repeated single conversion, phase (LSB) | at most 0.05 | 0.0000 | 0.0014 | 0.0044 | extracted core | met |
+| Repeated single conversion, phase (LSB) | at most 0.05 | 0.0001 | 0.0016 | 0.0032 | extracted core | met |
 | Tail and cascode headroom at +FS (V) | at least 0.75 | 1.45 | 1.06 | 1.89 | extracted core | met |
 | Header replica feed headroom at +FS (V) | at least 0.2 | 1.03 | 0.44 | 1.77 | extracted core | met |
 | Header replica top over the faster ring's top at full scale (V) | at least 0.08 | 0.30 | 0.40 | 0.13 | extracted core | met |
@@ -71,20 +71,21 @@ All figures below are from the whole sign-off run of commit c8b1b78, made by `.c
 | Codes of the model at the five levels | | -158 -79 0 79 158 | -150 -75 0 75 150 | -176 -88 0 88 176 | model | |
 | Largest difference, model against transistors, five levels (LSB) | at most 2 | 1 | 1 | 1 | model, extracted core | met |
 | Span of a ramp of 4096 levels, -FS to +FS (codes) | at least 256 | 316 | 300 | 352 | model | met |
-| Endpoint INL over the ramp, code density (LSB) | at most 2 | 0.60 | 1.00 | 0.81 | model | met |
-| Largest DNL over the ramp (LSB), missing codes | | 1.00, 6 | 1.00, 7 | 1.00, 7 | model | |
-| SNDR of 1024 single conversions of a full-scale sine (dB) | at least 49.9 | 48.62 | 48.51 | 50.26 | model | missed at tt and ss_cold, pending |
+| Endpoint INL over the ramp, code density (LSB) | at most 2 | 0.60 | 0.83 | 0.91 | model | met |
+| Largest DNL over the ramp (LSB), missing codes | | 1.00, 9 | 1.00, 5 | 1.00, 10 | model | |
+| SNDR of 1024 single conversions of a full-scale sine (dB) | at least 49.9 | 48.64 | 48.50 | 50.13 | model | missed at tt and ss_cold, pending |
 | Failures of the logic testbench around the model | 0 | 0 | | | RTL | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | RTL | met |
-| Worst setup slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 1.02 | | | routed logic | met |
-| Worst hold slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.12 | | | routed logic | met |
-| Worst recovery slack of the synchronised resets (ns) | at least 0 | 7.26 | | | routed logic | met |
+| Worst setup slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.97 | | | routed logic | met |
+| Worst hold slack, slow and fast libraries, 5 % derate (ns), removal checks included | at least 0 | 0.12 | | | routed logic | met |
+| Hold slack of the data pins alone (ns) | | 0.19 | | | routed logic | |
+| Worst recovery slack of the synchronised resets (ns) | at least 0 | 7.07 | | | routed logic | met |
 | Worst removal slack of the synchronised resets (ns) | at least 0 | 0.12 | | | routed logic | met |
 | Detailed-routing violations | 0 | 0 | | | routed logic | met |
 | DRC errors of the drawn core, KLayout deck and Magic rules | 0 | 0 | | | layout | met |
 | LVS of the drawn core | match | match | | | layout | met |
 
-The rings with their wire loads run at about 20.7 MHz at 8.5 uA and tt, so the code is smaller than in the first landing (316 codes of span at tt against 360). The logic rows have no process corner and are listed under tt, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries in one run. The crossings of the specification's ranges and the mismatch records are run outside CI and recorded in doc/ (Crossings of the specification's ranges, Mismatch records): the crossings, the ring pair and the wake-up records on the schematic core, the linearity record over ten samples on the extracted core.
+The rings with their wire loads run at about 20.7 MHz at 8.5 uA and tt, so the code is smaller than in the first landing (316 codes of span at tt against 360). The logic rows have no process corner and are listed under tt, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries in one run. The crossings of the specification's ranges and the mismatch records are run outside CI and recorded in doc/ (Crossings of the specification's ranges, Mismatch records): every one on the extracted core, and every one made before the integration settings of this release, so they are stale for the present testbenches.
 
 ## Drawn core
 
@@ -94,7 +95,7 @@ The V/I core, with its tails, unit resistors, sinks and headers, is drawn in Mag
 
 ## Real-number model, logic testbench and flow
 
-`model/biltick_model.sv` models the converter, header, sinks, rings and tap buffers with real numbers and drives the real biltick_ctrl through its 22 taps. Its parameters are fitted at each corner to a DC transfer of the extracted converter and to the rings released at six fit levels, which lie between and beyond the five levels of the conversion testbench and never at them. The signoff bench `model` compares the model's codes with five single conversions of the whole transistor circuit at those five levels, and the bench `model_fullcode` runs the same fit without the transistor reference and prints the model's full-code linearity and sine SNDR (Real-number model, in doc/). The bench `logic` runs a self-checking Verilator testbench of biltick_ctrl around the model and an Icarus reset test, and the bench `flow` runs the stock OpenROAD flow on biltick_ctrl for sky130hd and reads its slack and routing reports. Four planted faults (`tests/faults/`) are each caught in the whole run: a header replica feed drawn at a quarter width (row header_margin), a ring node load entered as 26 fF (row model_span, so its run needs only the bench model_fullcode), a window one cycle short (row logic_bench), and a header finger whose source the ra line of the drawn core no longer reaches (LVS of vi_core).
+`model/biltick_model.sv` models the converter, header, sinks, rings and tap buffers with real numbers and drives the real biltick_ctrl through its 22 taps. Its parameters are fitted at each corner to a DC transfer of the extracted converter and to the rings released at six fit levels, which lie between and beyond the five levels of the conversion testbench and never at them. The signoff bench `conversion` simulates the whole transistor circuit once a corner, fits the model at the same corner, compares the model's codes with the five transistor codes and runs the model's ramp and sine for its full-code linearity and SNDR. The bench `model_fullcode` runs the same fit and the ramp and sine alone at tt, as the short target of the model's planted fault (Real-number model, in doc/). `make model` builds the model's Verilator testbench once for every run. The bench `logic` runs a self-checking Verilator testbench of biltick_ctrl around the model and an Icarus reset test, and the bench `flow` runs the stock OpenROAD flow on biltick_ctrl for sky130hd and reads its slack and routing reports. Four planted faults (`tests/faults/`) are each caught in the whole run: a header replica feed drawn at a quarter width (row header_margin), a ring node load entered as 26 fF (row model_span_typical, so its run needs only the bench model_fullcode at tt), a window one cycle short (row logic_bench), and a header finger whose source the ra line of the drawn core no longer reaches (LVS of vi_core).
 
 ## Building and checking
 
@@ -102,9 +103,10 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the logic's d_cosim library and runs the whole circuit through the five-level conversion at the typical corner, printing the codes |
-| `make test` | Runs the measurement tests with pytest, draws the core, then runs `signoff run` on every configuration in `signoff/` (the whole macro in `signoff/biltick.toml`, the drawn core's DRC, LVS and extraction in `signoff/vi_core.toml`), then prints `signoff/pending` |
-| `make conversion CORNER=ss_cold` | The whole-circuit conversion at one corner |
+| `make` | Builds the logic's d_cosim library and the model's testbench, draws the core, and runs the conversion testbench at the typical corner, printing the transistor and model codes |
+| `make test` | Runs the measurement tests with pytest, draws the core, builds the logic and the model, then runs `signoff run` on every configuration in `signoff/` (the whole macro in `signoff/biltick.toml`, the drawn core's DRC, LVS and extraction in `signoff/vi_core.toml`), then prints `signoff/pending` |
+| `make conversion CORNER=ss_cold` | The conversion testbench at one corner |
+| `make model` | Builds the model's Verilator testbench into `build/model_sim`, which every model testbench of a run uses |
 | `make layout` | Draws the V/I core with Magic into `build/layout/vi_core.gds` |
 | `make layout_png` | Redraws the layout plot `doc/vi_core_layout.png` (needs `PYTHON_EXE` with the klayout module) |
 | `make ring_gain` | The ring gain record at the three corners (outside CI) |
@@ -115,7 +117,21 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 | `make flow` | The stock OpenROAD flow on biltick_ctrl for sky130hd into `build/flow` (the flow's own `make lvs` fails as installed and is left out) |
 | `python3 doc/plots.py --run build/signoff/biltick --out doc` | Redraws the datasheet's plots from the run folders of a whole run |
 
-`.ci/run` installs what the checks use and calls `make test`. The whole run of commit c8b1b78 used 360 CPU-minutes (80 minutes on 8 cores, with records outside CI sharing the cores), against the 230 that the project holds it to, so on a machine of two cores it would take about three hours and miss CI's 120 minutes. The longest testbenches are the model testbench (its transistor reference repeats five single conversions at each corner), conversion, small_input, wake and vi_linearity, each at every corner. This miss stands in `signoff/pending`.
+`.ci/run` installs what the checks use and calls `make test`. The whole run of commit 1287e72 took 24.3 minutes and 136 CPU-minutes on 8 cores (user and system time of `.ci/run`), within the specification's aim of 30 minutes and the project's budget of 200 CPU-minutes, so on a machine of two cores it needs about 70 minutes of CI's 120. The table gives each testbench's ngspice time in that run, the analysis and netlist time that `rusage all` reports at the end of every deck, added over the decks of a command testbench and over the samples of vi_offset. `python3 -m measure.bench_times build/signoff/biltick/spec` prints it from a run folder.
+
+| Testbench | tt (s) | ss_cold (s) | ff_hot (s) | What runs |
+|---|---|---|---|---|
+| conversion | 941 | 949 | 939 | whole circuit, five levels and the repeat (6.87 us), with the model's DC transfer and ring release |
+| small_input | 635 | 593 | 671 | whole circuit, six small levels (6.27 us) |
+| vi_linearity | 347 | 366 | 351 | converter, header and rings, three periods and the ramps (3.21 us recorded) |
+| wake | 244 | 249 | 257 | whole circuit from sleep to the second code (2.52 us) |
+| vi_offset | 302 | | | 50 mismatch samples of a three-point DC transfer |
+| model_fullcode | 269 | | | the model's DC transfer and ring release alone |
+| ring_frequency | 67 | 61 | 79 | converter, header and rings at +FS and -FS, 2 ns step |
+| power_down | 19 | 16 | 19 | macro awake, running and asleep, gear at 8 ns |
+| planted faults | | | | circuit_ring_load 241 s (model_fullcode at tt), circuit_replica_feed 202 s (ring_frequency at three corners), logic_window_short about 45 s of wall time |
+
+The logic testbench took about 48 s and the flow about 150 s of wall time in the same run, and the drawn core's own sign-off (DRC, LVS, extraction, vi_core_offset and its fault) about 20 s. The rest of the 136 CPU-minutes is signoff's netlisting and extraction, the builds and pytest.
 
 ## Layout of the repository
 
@@ -125,7 +141,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 | `layout/` | The Magic script that draws vi_core from the kit's device generators, and its make rules |
 | `sweeps/` | Configurations outside sign-off: the crossings of the specification's ranges, the mismatch records and the resistive supply grid |
 | `rtl/` | biltick_ctrl and its submodules in SystemVerilog, the d_cosim wrapper and its make rules |
-| `model/` | The real-number model of the analog part, its record testbench, and the decks of the model testbench's block simulations and transistor reference |
+| `model/` | The real-number model of the analog part, its record testbench, and the decks of the fit's block simulations |
 | `flow/` | The OpenROAD flow script, its configuration and constraints for biltick_ctrl |
 | `benches/` | ngspice testbenches, one a figure group, and in `benches/logic/` the logic's Verilator testbench, its Icarus reset test and the timing-diagram testbench |
 | `measure/` | Python measurements that the testbenches' post scripts and the command testbenches (model, logic, flow) run, with tests in `tests/` |
@@ -137,9 +153,8 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 
 Every item below stands in `signoff/pending`, which `make test` prints, so the verdict of a whole run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-- The model's SNDR over single conversions of a full-scale sine is 48.62 dB at tt and 48.51 dB at ss_cold (50.26 dB at ff_hot) against the 8 bits (49.9 dB) that the project holds it to. A single conversion from held rings quantizes to floor(phase A) - floor(phase B), whose error is twice that of an ideal quantizer of the same step on average, so 8 bits need a span of about 361 codes. Three attempts with a smaller degeneration on the model level off near 50 dB at tt as the converter's third order grows (Real-number model, Quantization of single conversions).
-- The small-input testbench reads a largest departure of 0.40 LSB at ss_cold against the 0.25 LSB that the project holds it to. At the converged time step the two rings repel each other while their phases lie within about a step, because each ring's edges reach the other output through the converter's shared source nodes. A split with one converter per ring removed it, and three recorded attempts did not (failure note "Rings coupled through the converter at small inputs").
-- The specification aims the whole CI run at 30 minutes, and the project holds it to 230 CPU-minutes so that it ends within 120 minutes on two cores. The whole run of commit c8b1b78 took 80 minutes and 360 CPU-minutes on 8 cores, while records outside CI shared the cores, so both are missed. The 0.05 ns step, the small-input testbench and the model testbench's transistor reference at that step add about 150 CPU-minutes to the 207 of commit c31dc55.
-- Over five mismatch samples of the wake testbench at tt, the tail current is 0.94 to 4.54 % from its settled value when the first window opens (0.09 % without mismatch), because the boost diode units settle on their own mismatched level. The wake-up time and the ring start hold in every sample (Mismatch record).
-- The stretch third harmonic at tt (-66 dBc) is missed by 0.35 dB on the extracted core (-65.65 dBc in the whole run of commit c8b1b78). The static third order of the converter is at its null for the present ratios, and none of p, q and x brings the loaded converter to -66 dBc.
-- Over ten mismatch samples of the linearity testbench at tt, the third harmonic reads -62.73 to -72.14 dBc, but in five samples the spectral floor stands less than 10 dB under it, so those figures are uncertain by a few dB (Mismatch records).
+- The model's SNDR over single conversions of a full-scale sine is 48.64 dB at tt and 48.50 dB at ss_cold (50.13 dB at ff_hot) against the 8 bits (49.9 dB) that the project holds it to. A single conversion from held rings quantizes to floor(phase A) - floor(phase B), whose error is twice that of an ideal quantizer of the same step on average, so 8 bits need a span of about 361 codes. On the present fit, R1 of 40 kohm reads 49.87 and 49.49 dB at tt and ss_cold, and 34 kohm reads 50.50 and 51.15 dB but 49.76 dB at ff_hot, where the model's sine reaches a third harmonic of -53.8 dBc (Real-number model, Quantization of single conversions). The row stays open with the cross pair's ratios to be tuned again at a lower degeneration.
+- The small-input testbench reads a largest departure of 0.40 LSB at ss_cold against the 0.25 LSB that the project holds it to. It reads 0.40 LSB under gear and trapezoidal integration and at half the step, so it is the circuit's. The two rings repel each other while their phases lie within about a step, because each ring's edges reach the other output through the converter's shared source nodes (failure note "Rings coupled through the converter at small inputs").
+- Over five mismatch samples of the wake testbench at tt, the tail current was 0.94 to 4.54 % from its settled value when the first window opened (0.11 % without mismatch in that record, 0.18 % in the whole run of commit 1287e72), because the boost diode units settle on their own mismatched level. The record was made on 2026-12-22 on an earlier design and has not been rerun (Mismatch records).
+- The stretch third harmonic at tt (-66 dBc) is missed by 0.76 dB on the extracted core (-65.24 dBc, within 0.04 dB over halvings of step and reltol and over the record's start). The static third order of the converter is at its null for the present ratios.
+- Over ten mismatch samples of the linearity testbench at tt, the third harmonic read -62.73 to -72.14 dBc with the spectral floor less than 10 dB under it in five samples. That record was read with the earlier plain fit over five periods, which the ring edges at the record's ends disturb, and has not been rerun with the ramped fit (Mismatch records).
