@@ -298,7 +298,7 @@ signoff's own tables label that mixed netlist "schematic".
 The model rows come from the real-number model, fitted at each corner to block simulations of that corner.
 n/a marks a corner at which a row is not judged.
 
-The figures of the table below come from the whole sign-off run of commit 1287e72 (``bash .ci/run`` in a clean clone with an empty HOME on 2026-12-23, ``signoff run signoff/biltick.toml`` and ``signoff run signoff/vi_core.toml``), with the integration settings of the reference manual's page on them: trapezoidal integration at 0.05 ns in every testbench that reads ring phases or ring-edge currents, gear at 8 ns for the idle currents.
+The figures of the table below come from the whole sign-off run of commit 1287e72 (``bash .ci/run`` in a clean clone with an empty HOME on 2026-12-23, ``signoff run signoff/biltick.toml`` and ``signoff run signoff/vi_core.toml``), with trapezoidal integration at 0.05 ns in every testbench that reads ring phases or ring-edge currents, gear at 8 ns for the idle currents (Integration settings).
 
 .. list-table:: Macro
    :header-rows: 1

@@ -146,7 +146,7 @@ The logic testbench took about 48 s and the flow about 150 s of wall time in the
 | `benches/` | ngspice testbenches, one a figure group, and in `benches/logic/` the logic's Verilator testbench, its Icarus reset test and the timing-diagram testbench |
 | `measure/` | Python measurements that the testbenches' post scripts and the command testbenches (model, logic, flow) run, with tests in `tests/` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, real-number model, design review, drawn core, ring gain, crossings and mismatch records, and design failure notes |
+| `doc/` | Datasheet, real-number model, design review, drawn core, integration settings, ring gain, crossings and mismatch records, and design failure notes |
 | `tests/faults/` | Planted faults, each a patch that the sign-off run applies to a copy |
 
 ## Open items
