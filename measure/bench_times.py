@@ -3,13 +3,11 @@
 import argparse
 import pathlib
 import re
-import sys
 
-from measure.records import RecordError
+from measure.records import RecordError, run
 
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.]+)", re.MULTILINE)
 PARSING = re.compile(r"^(?:Netlist loading|Subckt and Param expansion|Netlist parsing) time = ([0-9.]+)", re.MULTILINE)
-FAILED = re.compile(r"^\s*(error|fatal)", re.IGNORECASE | re.MULTILINE)
 
 
 def log_seconds(path):
@@ -65,7 +63,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except RecordError as error:
-        sys.exit(f"bench_times: {error}")
+    run(main, "bench_times")

@@ -4,9 +4,8 @@ import argparse
 import hashlib
 import pathlib
 import subprocess
-import sys
 
-from measure.records import RecordError
+from measure.records import RecordError, run as run_main
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOP = "biltick_model_tb"
@@ -170,7 +169,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except RecordError as error:
-        sys.exit(f"model_sim: {error}")
+    run_main(main, "model_sim")
