@@ -31,6 +31,8 @@ The records outside CI keep the settings that they were made with: the ring pair
 At 0.05 ns nearly every time point lies at the maximum step, whether the rings run or are held, so a testbench costs by the time that it simulates and not by the edges that it resolves.
 The trapezoidal setting took about as much CPU time as gear at the same step, and what it gains is convergence.
 
+The logic's bridges and events cost little beside that. A copy of the conversion testbench at tt, cut after its first window (1.85 us, gear at 0.05 ns, single runs of 2026-12-23), took 297 s of analysis time for 42139 time points with the logic through d_cosim, and 267 s for 37064 points with the logic replaced by sources that drive the same kit buffers at the same times. The first microsecond alone, with the rings held, took 144 s for 21309 points. The logic therefore adds about a tenth, most of it points rejected at its events (1747 against 6), and the testbenches that read codes keep it.
+
 Before this study the sign-off simulated every ngspice testbench with gear integration, which signoff writes into the header of each deck as ``.option seed=1 method=gear``, and every testbench that reads ring phases at a maximum step of 0.05 ns. The rings cost by the edges they resolve, so the ring testbenches set most of the sign-off's CPU time. This record weighs the integration method (gear, trap), the maximum step and reltol (ngspice default 1e-3) for two kinds of figure: the phases of the rings, and the currents, voltages and times of the idle, sleep and wake testbenches.
 
 A setting is kept when halving its maximum step, and separately halving its reltol, moves no figure by more than a tolerance. The tolerance is 0.025 LSB for a ring phase and 1 % for a current or a time. Among the settings that pass, the cheapest is kept.
