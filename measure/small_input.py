@@ -7,7 +7,7 @@ from measure import phase
 from measure.records import RecordError, environment, folder, read, run
 
 # differential input of each conversion in the order of the testbench
-LEVELS_MV = (0.3, -16.0, -0.3, 1.2, -3.2, 16.0)
+LEVELS_MV = (0.3, -16.0, -0.3, 1.2, -3.2, 3.2, -1.2, 16.0)
 
 
 def departures(levels, phases):
@@ -26,6 +26,16 @@ def departures(levels, phases):
     inner = numpy.ones(len(levels), dtype=bool)
     inner[[low, high]] = False
     return slope, [(float(level), float(value)) for level, value in zip(levels[inner], (phases - line)[inner])]
+
+
+def pair_gain(levels, phases, level):
+    """Slope through the two windows at +level and -level, in LSB/mV."""
+    levels = list(levels)
+    for wanted in (level, -level):
+        if levels.count(wanted) != 1:
+            raise RecordError(f"{levels.count(wanted)} windows at {wanted:g} mV, one expected")
+    high, low = levels.index(level), levels.index(-level)
+    return (phases[high] - phases[low]) / (2 * level)
 
 
 def largest(found):
@@ -49,6 +59,11 @@ def main():
     print("ring phases: " + " ".join(f"{a:.4f}/{b:.4f}" for a, b in rings))
     print("departures: " + " ".join(f"{level:g}:{value:+.4f}" for level, value in found_departures))
     print(f"gain_lsb_per_mv = {slope:.5f}")
+    # gain near zero against the gain through the outer levels, from each pair of opposite inner levels
+    for level in sorted({abs(value) for value in LEVELS_MV if -value in LEVELS_MV and value > 0}):
+        if level < max(LEVELS_MV):
+            name = f"{level:g}".replace(".", "p")
+            print(f"gain_ratio_{name}mv = {pair_gain(LEVELS_MV, phases, level) / slope:.4f}")
     print(f"departure_lsb = {largest(found_departures):.4f}")
 
 

@@ -59,6 +59,19 @@ def test_swapped_rings_give_a_negative_gain_and_the_same_departure():
     assert small_input.largest(found) == pytest.approx(0.15)
 
 
+def test_pair_gain_reads_the_slope_through_opposite_levels():
+    phases = straight()
+    phases[LEVELS.index(0.8)] += 0.1
+    phases[LEVELS.index(-0.8)] -= 0.1
+    assert small_input.pair_gain(LEVELS, phases, 0.8) == pytest.approx(GAIN + 0.2 / 1.6)
+    assert small_input.pair_gain(LEVELS, phases, 3.2) == pytest.approx(GAIN)
+
+
+def test_pair_gain_without_its_opposite_level_fails():
+    with pytest.raises(records.RecordError):
+        small_input.pair_gain(LEVELS, straight(), 1.2)
+
+
 def test_missing_window_fails():
     with pytest.raises(records.RecordError):
         small_input.departures(LEVELS, straight()[:-1])
