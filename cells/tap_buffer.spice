@@ -22,7 +22,10 @@ Xsleep_up drain_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 nf=1 ad=0.12 
 * output inverter
 * Every pfet here is at least 0.22 um long. At 0.15 um an off pfet_01v8 leaks
 * about 44 nA/um at ff_hot, against 18 pA/um at 0.22 um.
-Xout_up out drain_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.22 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* drain_p rises only through its limiter, far slower than the input pair pulls it down, so the
+* output falls late. A minimum pull-up lowers the threshold to meet the slow edge earlier and
+* delays the fast one, which evens the tap steps that a conversion counts.
+Xout_up out drain_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, for the low threshold
 Xout_down out drain_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends
