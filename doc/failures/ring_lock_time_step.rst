@@ -67,7 +67,7 @@ Fix
 
 The maximum step is 0.05 ns in every testbench that reads ring phases or ring-edge currents: conversion, wake, small_input, vi_linearity, the model testbench's ring release and transistor reference, and the ring pair mismatch record. Each deck gives the reason beside its tran line. The linearity record was shortened from five to four periods of the tone, because the floor no longer needs the fifth. ring_gain times a single ring. ring_frequency runs both rings, but at full scale they run about 9 MHz apart, where neither pulls the other, so both kept their steps.
 
-At the converged step a departure of 0.04 to 0.05 LSB remains at ff_hot at +/-0.8 and +/-3.2 mV, toward zero at both signs, and it moved by less than 0.01 LSB from 0.05 to 0.025 ns. At tt and ss_cold the converged step leaves a larger departure of the opposite sense, which is physical and is described in the failure note on the rings coupled through the converter.
+At the converged step a departure of 0.04 to 0.05 LSB remains at ff_hot at +/-0.8 and +/-3.2 mV, toward zero at both signs, and it moved by less than 0.01 LSB from 0.05 to 0.025 ns. At tt and ss_cold the converged step leaves a larger departure of the opposite sense, which is physical. It comes from the tap buffers' uneven output edges and not from the rings (failure note on uneven tap steps at small inputs).
 
 The converged step moved some locked figures by one code between the whole runs of commits c31dc55 and c8b1b78. inl read 1 LSB in place of 0 at tt and ss_cold, function_typical read 78 codes in place of 79 (the -FS/2 and +FS/2 codes at tt became -78 and 78), and model_agreement read 1 LSB in place of 0 at tt. Every one of them stays inside its limit.
 

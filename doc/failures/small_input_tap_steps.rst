@@ -1,0 +1,145 @@
+Uneven tap steps at small inputs
+================================
+
+Single conversions at small inputs departed from the line through the outer levels of +/-16 mV by up to 0.23 LSB at tt and 0.42 LSB at ss_cold, always away from zero near +/-1 LSB, and by 0.07 LSB toward zero at ff_hot. The departure was first taken for the two rings repelling each other through the converter. It is not. Each tap buffer's output falls later than it rises, so the steps that the logic counts come alternately long and short, and the window phase read at the taps carries an error that repeats every two steps. Near zero both rings end their windows at nearly the same share of a step, so the error of ring A less that of ring B changes sign and size with the input over a few LSB, and the line through the outer levels cannot take it out.
+
+The figures below are single runs of 2026-12-23, one thread each, of the small-input testbench with its windows opened after the bias has settled (``signoff sim signoff/biltick.toml small_input``) and of scratch copies of the circuit, at a maximum step of 0.05 ns with trapezoidal integration.
+
+Paths between the rings
+-----------------------
+
+Ring B was replaced by a 0.89 V source at its top, ring A ran at zero input, and the current into that source was read over 400 ns at tt (schematic core). It measures everything that ring A's edges push into ring B's supply.
+
+.. list-table:: Ring A's edges in ring B's supply, tt
+   :header-rows: 1
+
+   * - Copy
+     - Current ripple into ring B's top (nA rms)
+   * - As designed
+     - 67.6
+   * - Pmos cascode between each output of the pair and its header, gate on vss
+     - 58.6
+   * - Cascodes, and each header gate fed from vhdr through 1 Mohm of its own
+     - 0.62
+   * - Cascodes, and one converter for each ring (the other output into a 1 V source)
+     - 32.9
+
+The header gates' shared line carries nearly all of it, because the headers sit in triode, where their gate-to-channel capacitance joins each ring top to vhdr. Cutting it lowers the ripple a hundredfold and leaves the departure where it was.
+
+.. list-table:: Largest departure against each cut, small-input testbench
+   :header-rows: 1
+
+   * - Copy
+     - tt (LSB)
+     - ss_cold (LSB)
+     - ff_hot (LSB)
+   * - Extracted core, as designed
+     - 0.230
+     - 0.421
+     - 0.068
+   * - Schematic core, as designed
+     - 0.216
+     - 0.217
+     -
+   * - Schematic core, own header gate feeds
+     - 0.218
+     - 0.233
+     -
+   * - Schematic core, output cascodes
+     - 0.226
+     - 0.376
+     - 0.095
+   * - Schematic core, output cascodes and own header gate feeds
+     - 0.226
+     - 0.401
+     -
+
+With ring B replaced by its source, ring A alone read departures at tt whose odd part (+0.051, +0.115 and -0.075 LSB at 0.3, 1.2 and 3.2 mV) is half of what the two rings read together (+0.101, +0.216 and -0.144 LSB, schematic core). A single ring cannot be pushed by a ring that is not there, so the departure belongs to each ring's own reading.
+
+Halving reltol to 5e-4 moved the largest departure from 0.2302 to 0.2298 LSB at tt and from 0.0684 to 0.0692 LSB at ff_hot, so the lean toward zero at the fast corner is not the solver's either.
+
+Cause
+-----
+
+A copy that ran both rings at zero input recorded every tap and every ring node from 600 to 790 ns. The ring nodes' differential crossings come evenly, within 1.3 % between rising and falling crossings and a 4 % spread over the stages. At the tap outputs a step that begins with a rising tap lasts longer than one that begins with a falling tap by 53 % of the mean step at tt, 103 % at ss_cold and 18 % at ff_hot.
+
+In the tap buffer, the input pair pulls drain_p down with its full current, while drain_p rises only through the limiter that keeps the cross-coupled load from fighting the input pair at a low ring top. The output inverter therefore rises soon after an input crossing and falls about 0.6 ns later at tt, and more at ss_cold, where the limiter is weakest.
+
+The same small-input runs, with the ring nodes saved and the phases read from their differential crossings in place of the taps, read departures of at most 0.032 LSB at tt and 0.095 LSB at ss_cold, against 0.230 and 0.421 LSB at the taps. At ss_cold the ring nodes lean toward zero, and that lean is the real pull between the rings.
+
+Attempts
+--------
+
+Each row gives the long step less the short step at the taps, as a share of the mean step, at tt, ss_cold and ff_hot.
+
+.. list-table:: Tap buffer variants, both rings at zero input
+   :header-rows: 1
+
+   * - Tap buffer
+     - tt
+     - ss_cold
+     - ff_hot
+   * - As designed (output pfet 0.84/0.22, nfet 0.42/0.15)
+     - 0.53
+     - 1.03
+     - 0.18
+   * - Output pfet 0.42/0.22, nfet 1.0/0.15
+     - 0.28
+     - 0.68
+     - 0.01
+   * - Output pfet 0.42/0.5, nfet 1.5/0.15
+     - 0.40
+     -
+     -
+   * - Limiters 0.42/2
+     - 0.47
+     -
+     -
+   * - Output pfet 0.42/0.22 (adopted)
+     - 0.25
+     - 0.67
+     - 0.04
+   * - Output pfet 0.42/0.35
+     - 0.29
+     - 0.73
+     - 0.01
+   * - Adopted, and limiters 0.42/2
+     - 0.31
+     - 0.56
+     - 0.11
+   * - Adopted, and input pair 1.2 um
+     - 0.21
+     - 0.60
+     - 0.01
+   * - Adopted, and input pair 1.0 um
+     - 0.18
+     - 0.55
+     - -0.01
+
+A minimum output pull-up lowers the inverter's threshold, which the slow rise of drain_p then reaches earlier and its fast fall later, and it adds no gate load on drain_p. A wider output nfet lowers the threshold too, but its gate load slows the rise. A narrower input pair also helps, but it was sized to flip the load at a 0.6 V ring top at ff_hot, so it was left alone.
+
+The three attempts counted against the row small_input:
+
+.. list-table:: Attempts against small_input, extracted core
+   :header-rows: 1
+
+   * - Attempt
+     - tt (LSB)
+     - ss_cold (LSB)
+     - ff_hot (LSB)
+   * - 1. Pmos cascodes on the pair's outputs (schematic core)
+     - 0.226
+     - 0.376
+     - 0.095
+   * - 2. Cascodes and own header gate feeds (schematic core)
+     - 0.226
+     - 0.401
+     -
+   * - 3. Tap buffer output pfet at minimum width (adopted)
+     - 0.086
+     - 0.318
+     - 0.042
+
+The first two cut real paths between the rings and were not adopted, because they move no departure and the cascodes would cost a redrawn core. The third is adopted. The row stays open at ss_cold (pending).
+
+Sizing alone cannot even the two edges at every corner, because an nfet sets one and a limiting pfet the other, and their ratio moves with the process corner and temperature. The fix at the cause is a tap buffer whose output takes both edges from a falling drain, for example by deriving the output from both drains with the slow edge out of the timing path. That tap buffer belongs with the drawn ring channel.
