@@ -42,7 +42,7 @@ Results
 The figures below come from the design of commit c8b1b78: the extracted V/I core, every other block as its transistor schematic with estimated wire loads, the logic with its reset and sleep synchronisers, and every phase-reading testbench at a maximum step of 0.05 ns.
 They were run on 2026-12-22 and 2026-12-23, one thread a simulation, as ``signoff sim sweeps/crossings.toml BENCH --corner ff_hot_low,ff_cold_rc_high,ss_cold_rc_low --samples 0`` in two commands: conversion first (started 23:16 UTC with ``make crossings``, whose other testbenches were stopped and rerun), then ring_frequency, power_down, vi_offset, vi_linearity, wake and small_input (started 00:34 UTC, ``-j 3``).
 Both commands ran while other simulations shared the eight cores, so the times below are wall times of single-thread runs and bound their CPU times from above.
-These figures are stale for the present testbenches: they were not rerun after the move to trapezoidal integration at 0.05 ns (Integration settings), to the linearity measure's ramped fit over three periods and to the wake testbench's two codes.
+These figures are stale for the present design and testbenches: they were not rerun after the tap buffers' output pull-up was narrowed (commit e9c4b40), nor after the move to trapezoidal integration at 0.05 ns (Integration settings), to the linearity measure's ramped fit over three periods and to the wake testbench's two codes.
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -149,8 +149,8 @@ These figures are stale for the present testbenches: they were not rerun after t
      - 1.42
 
 Every row holds at the three crossings but small_input, which reads 0.35 LSB at ss_cold_rc_low against 0.25 LSB.
-There the two rings repel each other at small inputs, as at ss_cold and tt, through the converter's shared source nodes (failure note "Rings coupled through the converter at small inputs"), and the miss is listed with the row's pending line.
 At ff_hot_low and ff_cold_rc_high the departures lean the other way, toward zero, and stay within 0.18 LSB.
+The small-input figures of this table are superseded by the next section.
 The spectral floor at ff_cold_rc_high, which stood 9.16 dB under the harmonic at the earlier step of 0.5 ns, stands 19.2 dB under it at 0.05 ns.
 The third harmonic at ff_hot_low keeps 5.6 dB under the specification's limit, the smallest margin of the three crossings, and the stretch target of -66 dBc is not met there.
 The offset without mismatch is zero within 1e-7 mV, as the converter and both rings are symmetric.
@@ -158,9 +158,47 @@ The offset without mismatch is zero within 1e-7 mV, as the converter and both ri
 The conversion runs took 1353 to 1425 s of wall time each.
 The command with the other six testbenches took 8860 s of CPU time (user and system) for its 18 runs, of which small_input took 1955 to 2295 s of wall time a run, wake 1122 to 1311 s, vi_linearity 628 to 741 s, ring_frequency 343 to 437 s, power_down about 40 s and vi_offset about 10 s.
 
+Small inputs on the present design
+----------------------------------
+
+The small-input testbench was rerun at the three crossings with the design of commit e9c4b40, whose tap buffers have the minimum output pull-up, and with its windows opened after the bias has settled at +0.3, -16, -0.3, +1.2, -3.2, +3.2, -1.2 and +16 mV.
+It ran as ``signoff sim sweeps/crossings.toml small_input --corner ff_hot_low,ff_cold_rc_high,ss_cold_rc_low --samples 0 -j 3`` on 2026-12-23, and took 791 to 842 s of ngspice time a run.
+
+.. list-table:: Small inputs at the crossings, design of commit e9c4b40
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ff_cold_rc_high
+     - ss_cold_rc_low
+   * - Codes
+     - 0 -14 0 1 -3 3 -1 14
+     - 1 -13 -1 1 -3 3 -1 13
+     - 0 -14 0 2 -2 2 -2 14
+   * - Window phases (LSB)
+     - +0.280 -14.018 -0.252 +1.053 -2.866 +2.893 -1.025 +14.045
+     - +0.247 -12.517 -0.234 +0.966 -2.544 +2.557 -0.954 +12.530
+     - +0.450 -14.787 -0.432 +1.373 -2.745 +2.754 -1.364 +14.796
+   * - Gain through +/-16 mV (LSB/mV)
+     - 0.877
+     - 0.783
+     - 0.924
+   * - Gain through +/-0.3 mV against it
+     - 1.010
+     - 1.023
+     - 1.590
+   * - Largest departure (LSB), at most 0.25
+     - 0.073
+     - 0.046
+     - 0.259
+
+ss_cold_rc_low misses the row by 0.009 LSB, away from zero, as ss_cold does.
+Both are slow and cold, where the tap buffers' falling output lags their rising output the most (failure note on uneven tap steps at small inputs), and the miss is listed with the row's pending line.
+
 Supply grid
 -----------
 
 The small-input testbench was also run at tt with the macro's avdd, vdd and vss pins fed through 10 ohm each from the ideal sources (sweeps/rails_harness.inc), so that both rings, the bias and the 22 tap buffers share the drops, by ``make rails`` on 2026-12-23 with the design of commit c8b1b78 (1499 s of wall time).
 It read phases of +0.3401, -12.9622, -0.3191, +1.2067, -2.4310 and +12.9768 LSB at +0.3, -16, -0.3, +1.2, -3.2 and +16 mV, and a largest departure of 0.2268 LSB, against 0.2263 LSB with ideal sources (nominal run of the small-input mismatch record).
 No level moved by more than 0.002 LSB, so shared rails of that size add no pull between the rings.
+This record is stale for the present design and testbench (tap buffers and settled windows of commits e9c4b40 and a93c647), and it was not rerun.
