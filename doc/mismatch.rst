@@ -5,7 +5,7 @@ The mismatch records are run outside CI by ``make mismatch``, from the configura
 It includes the sign-off configuration and adds rows with fixed-seed mismatch samples at tt.
 The samples draw device mismatch only (the kit's mismatch models), at the typical process, 1.8 V, 3.3 V and 27 C.
 
-Each record below names the design and testbench that it was run with, and none has been rerun since the testbenches moved to trapezoidal integration at 0.05 ns (Integration settings), the linearity measure to its ramped fit over three periods, the wake testbench to two codes, and the logic to clearing code and valid on sleep.
+Each record below names the design and testbench that it was run with. Except for the small-input record, none has been rerun since the tap buffers' output pull-up was narrowed (commit e9c4b40), nor since the testbenches moved to trapezoidal integration at 0.05 ns (Integration settings), the linearity measure to its ramped fit over three periods, the wake testbench to two codes, and the logic to clearing code and valid on sleep.
 The wake-up and linearity records are older still, made before the converged step, and they are stale for the present testbenches.
 
 Ring pair
@@ -143,8 +143,9 @@ Small inputs
 ------------
 
 The configuration holds the small-input testbench over 5 samples (row small_input_mismatch, every sample at most 0.25 LSB).
-The nominal run and the five samples were run as ``make mismatch_small_input`` (``signoff sim sweeps/mismatch.toml small_input --corner tt -j 2``) on 2026-12-23 with the design of commit c8b1b78 and a maximum step of 0.05 ns, 7152 s of CPU time for the six runs, which shared eight cores with other simulations.
-The levels are +0.3, -16, -0.3, +1.2, -3.2 and +16 mV, in that order, and the departure is the window phase less the line through -16 and +16 mV.
+The nominal run and the five samples were run as ``signoff sim sweeps/mismatch.toml small_input --corner tt -j 5`` (the command of ``make mismatch_small_input`` with more jobs) on 2026-12-23 with the design of commit e9c4b40, whose tap buffers have the minimum output pull-up, and the testbench of commit a93c647, whose windows open after the bias has settled.
+The six runs took 4898 s of ngspice time.
+The levels are +0.3, -16, -0.3, +1.2, -3.2, +3.2, -1.2 and +16 mV, in that order, and the departure is the window phase less the line through -16 and +16 mV.
 
 .. list-table:: Small inputs, tt
    :header-rows: 1
@@ -152,32 +153,40 @@ The levels are +0.3, -16, -0.3, +1.2, -3.2 and +16 mV, in that order, and the de
    * - Run
      - Codes
      - Window phases (LSB)
+     - Gain through +/-16 mV (LSB/mV)
      - Largest departure (LSB)
    * - Nominal
-     - 0 -13 0 2 -2 13
-     - +0.341 -12.964 -0.320 +1.207 -2.431 +12.979
-     - 0.226
+     - 0 -13 0 1 -2 2 -1 13
+     - +0.302 -12.761 -0.283 +1.051 -2.485 +2.498 -1.036 +12.776
+     - 0.798
+     - 0.086
    * - Sample 1
-     - 0 -13 -1 1 -3 12
-     - +0.218 -12.334 -0.215 +0.917 -2.326 +12.103
-     - 0.233
+     - 0 -12 0 1 -3 3 -1 12
+     - +0.211 -12.294 -0.234 +0.903 -2.380 +2.444 -0.888 +12.122
+     - 0.763
+     - 0.148
    * - Sample 2
-     - 1 -12 0 1 -1 13
-     - +0.968 -12.103 +0.433 +1.565 -1.747 +13.114
-     - 0.269
+     - 1 -12 0 2 -2 4 0 13
+     - +0.932 -12.043 +0.518 +1.628 -1.656 +3.237 -0.112 +13.098
+     - 0.786
+     - 0.330
    * - Sample 3
-     - -1 -14 -2 -1 -4 11
-     - -1.444 -14.040 -1.860 -0.798 -3.956 +10.566
-     - 0.242
+     - -1 -14 -1 -1 -4 1 -3 11
+     - -1.448 -14.114 -1.878 -0.793 -3.989 +0.616 -2.558 +10.675
+     - 0.775
+     - 0.210
    * - Sample 4
-     - 1 -11 1 2 -1 13
-     - +1.469 -11.641 +0.915 +2.127 -1.599 +13.670
-     - 0.217
+     - 1 -12 1 3 -2 4 0 14
+     - +1.352 -11.614 +0.839 +2.230 -1.549 +3.809 +0.113 +13.705
+     - 0.791
+     - 0.235
    * - Sample 5
-     - -2 -15 -2 -1 -5 11
-     - -1.690 -14.739 -2.129 -0.962 -4.649 +10.850
-     - 0.146
+     - -1 -15 -2 -1 -5 1 -3 11
+     - -1.618 -14.679 -2.043 -0.757 -4.559 +0.777 -2.885 +10.957
+     - 0.801
+     - 0.143
 
-Sample 2 misses the row at 0.269 LSB, and the other four hold it.
-The offset of each sample moves every level alike and leaves the line's slope within 6 % of the nominal 0.81 LSB/mV, so the departures are those of the nominal circuit, 0.15 to 0.27 LSB, where the two rings repel each other through the converter (failure note "Rings coupled through the converter at small inputs").
+Samples 1 and 5 hold the row, and samples 2, 3 and 4 miss it, the worst at 0.330 LSB.
+In samples 1 and 2 every inner level departs to the same side, so most of their departure is a shift of the inner levels against the outer two and not a bend near zero.
+Each sample's offset moves the share of a step at which both rings end their windows, and the tap buffers' uneven steps (failure note on uneven tap steps at small inputs) read a different error at each share.
 The miss is listed with the row small_input in signoff/pending.
