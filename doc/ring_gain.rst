@@ -58,6 +58,9 @@ Each load pfet has its own limiter pfet (0.42/4 um, gate on vss), which keeps th
 There is no static path while awake.
 In sleep the footer is off and a pfet pulls drain_p to vdd, so out is low and no gate floats.
 Every pfet in the buffer is at least 0.22 um long to keep its leakage low at ff_hot.
+The output inverter's pfet is at minimum width (0.42/0.22 um against a 0.42/0.15 um nfet), so its threshold sits low.
+drain_p falls with the input pair's current and rises only through the limiter, so out would rise soon after an input crossing and fall late, and the steps that a conversion counts would come alternately long and short.
+The low threshold evens them to within 25 % of a step at tt, 67 % at ss_cold and 4 % at ff_hot, from 53, 103 and 18 % with a 0.84 um pfet (failure note on uneven tap steps at small inputs).
 
 .. list-table:: tap_buffer ports
    :header-rows: 1
@@ -82,7 +85,7 @@ The testbench is a design aid: the ideal source stands in for the V/I converter 
 The ring is held for 200 ns and released.
 The frequency is taken from 10 periods of tap0 that start 1 us after release, and the top voltage and the tap buffer current are averaged over the 2 us after that point.
 
-The figures below come from one run on 2026-12-22 of ``signoff sim signoff/biltick.toml ring_gain --corner tt,ss_cold,ff_hot --at iring=4u,6u,6.1u,8.5u,10.9u,11u,14u -j 1``, on the schematic with the ring node loads in place.
+The figures below, which are stale for the present tap buffer's output pfet (commit e9c4b40) and were not rerun, come from one run on 2026-12-22 of ``signoff sim signoff/biltick.toml ring_gain --corner tt,ss_cold,ff_hot --at iring=4u,6u,6.1u,8.5u,10.9u,11u,14u -j 1``, on the schematic with the ring node loads in place.
 The 21 runs took 922 s of CPU time together, about 44 s each.
 
 .. list-table:: Ring frequency and top voltage, benches/ring_gain.sp
