@@ -140,6 +140,8 @@ The three attempts counted against the row small_input:
      - 0.318
      - 0.042
 
+The cascodes (pfet_g5v0d10v5 4/0.5 um, n-well on the source) kept 0.19 V across themselves at ff_hot and 0.25 V at ss_cold at full scale, left at least 0.4 V across the pair, and moved the highest ring frequency by under 0.1 MHz, at the cost of two devices and their wells in the drawn core. The own header gate feeds cost two resistors of 1 Mohm and about 50 ns of settling at wake-up. The narrower output pfet costs nothing: with both rings running at zero input, the vdd current fell from 15.0 to 14.2 uA at tt, 13.1 to 12.6 uA at ss_cold and 17.7 to 15.6 uA at ff_hot.
+
 The first two cut real paths between the rings and were not adopted, because they move no departure and the cascodes would cost a redrawn core. The third is adopted. The row stays open at ss_cold (pending).
 
 Sizing alone cannot even the two edges at every corner, because an nfet sets one and a limiting pfet the other, and their ratio moves with the process corner and temperature. The fix at the cause is a tap buffer whose output takes both edges from a falling drain, for example by deriving the output from both drains with the slow edge out of the timing path. That tap buffer belongs with the drawn ring channel.
