@@ -298,7 +298,7 @@ signoff's own tables label that mixed netlist "schematic".
 The model rows come from the real-number model, fitted at each corner to block simulations of that corner.
 n/a marks a corner at which a row is not judged.
 
-The figures of the table below come from the whole sign-off run of commit 1287e72 (``bash .ci/run`` in a clean clone with an empty HOME on 2026-12-23, ``signoff run signoff/biltick.toml`` and ``signoff run signoff/vi_core.toml``), with trapezoidal integration at 0.05 ns in every testbench that reads ring phases or ring-edge currents, gear at 8 ns for the idle currents (Integration settings).
+The figures of the table below come from the whole sign-off run of commit 464b82c (``bash .ci/run`` in a clean clone with an empty HOME on 2026-12-23, ``signoff run signoff/biltick.toml`` and ``signoff run signoff/vi_core.toml``), with trapezoidal integration at 0.05 ns in every testbench that reads ring phases or ring-edge currents, gear at 8 ns for the idle currents (Integration settings).
 
 .. list-table:: Macro
    :header-rows: 1
@@ -322,7 +322,7 @@ The figures of the table below come from the whole sign-off run of commit 1287e7
      - function_corners
      - at least 60
      - 78
-     - 74
+     - 75
      - 87
      - extracted core
    * - Code span of five single conversions, -FS to +FS (codes)
@@ -330,14 +330,14 @@ The figures of the table below come from the whole sign-off run of commit 1287e7
      - at least 256
      - 316
      - 300
-     - 352
+     - 350
      - extracted core
    * - Endpoint INL of five single conversions (LSB)
      - inl
      - at most 2
      - 1
-     - 1
-     - 1
+     - 0
+     - 0.5
      - extracted core
    * - Difference of two single conversions at one level (codes)
      - repeat_diff
@@ -349,23 +349,23 @@ The figures of the table below come from the whole sign-off run of commit 1287e7
    * - Phase difference of two single conversions at one level (LSB)
      - repeat_phase
      - at most 0.05
-     - 0.0001
-     - 0.0016
-     - 0.0032
+     - 0.0000
+     - 0.0017
+     - 0.0033
      - extracted core
    * - Active power of both rails, logic excluded (uW)
      - active_power
      - at most 280
-     - 130.9
+     - 129.2
      - n/a
      - n/a
      - extracted core
-   * - Largest departure of the window phase at +0.3, -0.3, +1.2 and -3.2 mV from the line through -16 and +16 mV (LSB)
+   * - Largest departure of the window phase at +/-0.3, +/-1.2 and +/-3.2 mV from the line through -16 and +16 mV (LSB)
      - small_input
      - at most 0.25
-     - 0.2256
-     - 0.4019
-     - 0.0687
+     - 0.0861
+     - 0.3172
+     - 0.0422
      - extracted core
    * - Voltage across the main tail and its cascode at +FS (V)
      - tail_headroom
@@ -391,9 +391,9 @@ The figures of the table below come from the whole sign-off run of commit 1287e7
    * - Spectral floor beside the third harmonic, below it (dB)
      - floor_margin
      - at least 10
-     - 47.71
-     - 46.76
-     - 63.49
+     - 48
+     - 45.94
+     - 57.71
      - extracted core
    * - V/I input-referred offset, sigma of 50 mismatch samples, untrimmed (mV)
      - vi_offset
@@ -405,37 +405,37 @@ The figures of the table below come from the whole sign-off run of commit 1287e7
    * - Highest ring frequency at full scale (MHz)
      - ring_frequency
      - at most 50
-     - 25.25
-     - 24.04
-     - 25.59
+     - 25.3
+     - 24.02
+     - 25.53
      - extracted core
    * - Voltage across the PMOS that feeds the header replica at +FS (V)
      - vhdr_headroom
      - at least 0.2
      - 1.03
-     - 0.4417
+     - 0.4419
      - 1.768
      - extracted core
    * - Header replica top above the ring tops at full scale (V)
      - header_margin
      - at least 0.08
-     - 0.3042
-     - 0.3964
-     - 0.1294
+     - 0.3039
+     - 0.3961
+     - 0.1292
      - extracted core
    * - Power-down current of both rails and the iref pin, logic excluded (nA)
      - sleep_current
      - at most 300
      - n/a
      - n/a
-     - 9.121
+     - 10.84
      - extracted core
    * - Power-down current, stretch target (nA)
      - sleep_current_stretch
      - at most 100 (stretch)
      - n/a
      - n/a
-     - 9.121
+     - 10.84
      - extracted core
    * - Largest voltage across a 1.8 V device, entering sleep and asleep (V)
      - device_stress_sleep
@@ -447,9 +447,9 @@ The figures of the table below come from the whole sign-off run of commit 1287e7
    * - Largest ring or replica top, entering sleep and asleep (V)
      - ring_top_sleep
      - at most 1.98
-     - 1.232
-     - 1.402
-     - 0.9651
+     - 1.233
+     - 1.403
+     - 0.9653
      - extracted core
    * - Wake-up from the fall of sleep to a code within 2 LSB of settled (us)
      - wake_time
@@ -468,9 +468,9 @@ The figures of the table below come from the whole sign-off run of commit 1287e7
    * - Tail current error when the first window opens (%)
      - tail_error
      - at most 0.5
-     - 0.182
-     - 0.2042
-     - 0.2704
+     - 0.1818
+     - 0.2041
+     - 0.2779
      - extracted core
    * - Requests of the wake sequence that gave no code (codes)
      - missed_requests
@@ -497,7 +497,7 @@ The figures of the table below come from the whole sign-off run of commit 1287e7
      - model_agreement
      - at most 2
      - 1
-     - 1
+     - 0
      - 1
      - model and extracted core
    * - Code span of a ramp of 4096 levels, -FS to +FS (codes)
@@ -505,21 +505,21 @@ The figures of the table below come from the whole sign-off run of commit 1287e7
      - at least 256
      - 316
      - 300
-     - 352
+     - 350
      - model
    * - Endpoint INL over a ramp of 4096 levels across full scale (LSB)
      - model_inl_full
      - at most 2
-     - 0.6027
-     - 0.8305
-     - 0.914
+     - 0.9228
+     - 0.8533
+     - 0.5955
      - model
    * - SNDR of single conversions of a full-scale sine (dB)
      - model_sndr
      - at least 49.9
-     - 48.64
-     - 48.50
-     - 50.13
+     - 49.01
+     - 48.6
+     - 49.35
      - model
    * - Failures of the self-checking logic testbench around the model (failures)
      - logic_bench
@@ -552,7 +552,7 @@ The figures of the table below come from the whole sign-off run of commit 1287e7
    * - Worst recovery slack of the synchronised resets, slow and fast libraries, 5% derate (ns)
      - flow_recovery
      - at least 0
-     - 7.0672
+     - 7.067
      - n/a
      - n/a
      - routed logic
@@ -576,6 +576,38 @@ The logic testbench and the reset test simulate the RTL, and one flow run times 
 The flow's hold figure takes in the removal checks of the synchronised resets, so its worst path is a removal path (0.12 ns), and the hold slack of the data pins alone is 0.19 ns (printed as data_hold_slack_ns).
 
 The third harmonic at tt, -65.24 dBc, moved by at most 0.04 dB over halvings of the step and reltol, records of three to five periods and starts of the record moved by up to 300 ns, so the stretch target of -66 dBc is missed by 0.76 dB (Integration settings, Currents integrated over ring edges).
+
+Near zero the gain differs from the gain over a wider range, because the tap buffers' outputs fall later than they rise and the steps that a conversion counts come alternately long and short (failure note on uneven tap steps at small inputs).
+The small-input testbench of the same whole run makes single conversions at +/-0.3, +/-1.2, +/-3.2 and +/-16 mV, and the table gives the gain through each pair of opposite levels against the gain through +/-16 mV.
+The full-scale gain is the span of the five levels over 400 mV.
+
+.. list-table:: Gain near zero, whole run of commit 464b82c
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Full-scale gain, span over 400 mV (LSB/mV)
+     - 0.790
+     - 0.750
+     - 0.875
+   * - Gain through +/-16 mV (LSB/mV)
+     - 0.798
+     - 0.737
+     - 0.883
+   * - Gain through +/-0.3 mV against the gain through +/-16 mV
+     - 1.221
+     - 1.573
+     - 1.028
+   * - Gain through +/-1.2 mV against it
+     - 1.090
+     - 1.353
+     - 0.972
+   * - Gain through +/-3.2 mV against it
+     - 0.976
+     - 0.970
+     - 0.985
 
 The drawn core is judged by its own sign-off run, ``signoff run signoff/vi_core.toml``, described in Drawn V/I core.
 
@@ -617,7 +649,7 @@ Plots
 -----
 
 The plots other than the layout are made by ``python3 doc/plots.py --run build/signoff/biltick --out doc`` from the folder of the whole run, or one at a time by naming them (``python3 doc/plots.py --help`` lists them).
-Those in this datasheet were drawn by doc/plots.py from the run folders of the whole run of commit 1287e72 that the tables give.
+Those in this datasheet were drawn by doc/plots.py from the run folders of the whole run of commit 464b82c that the tables give.
 The PNG files are generated, and each caption names the record it was made from.
 The script needs matplotlib, and the timing plot needs Icarus Verilog.
 

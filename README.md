@@ -39,28 +39,29 @@ A single conversion starts from held rings. ring_run rises on the edge that take
 
 ## Results
 
-All figures below are from the whole sign-off run of commit 1287e72, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-23 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, 24.3 minutes and 136 CPU-minutes on 8 cores, user and system time of `.ci/run`, with no other simulation on the machine; verdicts SIGNOFF OPEN and SIGNOFF PASS). Every testbench that reads ring phases or ring-edge currents integrates trapezoidally at a maximum step of 0.05 ns, and the power-down testbench with gear at 8 ns (Integration settings, in doc/). In every transistor testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". The model rows come from the real-number model, fitted at each corner to block simulations of that corner. Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C). The datasheet (doc/datasheet.rst) gives the same figures with the operating modes, timing and plots.
+All figures below are from the whole sign-off run of commit 464b82c, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-23 (`signoff run signoff/biltick.toml` and `signoff run signoff/vi_core.toml`, 26.9 minutes and 143.5 CPU-minutes on 8 cores, user and system time of `.ci/run`, with no other simulation on the machine; verdicts SIGNOFF OPEN and SIGNOFF PASS). Every testbench that reads ring phases or ring-edge currents integrates trapezoidally at a maximum step of 0.05 ns, and the power-down testbench with gear at 8 ns (Integration settings, in doc/). In every transistor testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads; signoff's own tables label such a mixed netlist "schematic". The model rows come from the real-number model, fitted at each corner to block simulations of that corner. Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C). The datasheet (doc/datasheet.rst) gives the same figures with the operating modes, timing and plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Codes at -FS, -FS/2, 0, +FS/2, +FS, then -FS | | -158 -78 0 78 158 -158 | -150 -76 0 76 150 -150 | -176 -87 0 87 176 -176 | extracted core | |
-| Smallest step between adjacent levels of five (codes) | at least 60 | 78 | 74 | 87 | extracted core | met |
-| Span from -FS to +FS (codes) | at least 256 | 316 | 300 | 352 | extracted core | met |
-| Endpoint INL (LSB) | at most 2 | 1 | 1 | 1 | extracted core | met |
-| Active power, both rails, logic excluded (uW) | at most 280 | 130.9 | | | extracted core | met |
+| Codes at -FS, -FS/2, 0, +FS/2, +FS, then -FS | | -158 -78 0 78 158 -158 | -150 -75 0 75 150 -150 | -175 -88 0 88 175 -175 | extracted core | |
+| Smallest step between adjacent levels of five (codes) | at least 60 | 78 | 75 | 87 | extracted core | met |
+| Span from -FS to +FS (codes) | at least 256 | 316 | 300 | 350 | extracted core | met |
+| Endpoint INL (LSB) | at most 2 | 1 | 0 | 0.5 | extracted core | met |
+| Active power, both rails, logic excluded (uW) | at most 280 | 129.2 | | | extracted core | met |
 | V/I third harmonic, 400 mVpp at 1 MHz (dBc) | at most -54, stretch -66 | -65.24 | -68.09 | -60.23 | extracted core | met, stretch missed at tt by 0.76 dB (within 0.04 dB over step, reltol and record) |
-| Spectral floor under the third harmonic (dB) | at least 10 | 47.7 | 46.8 | 63.5 | extracted core | met |
+| Spectral floor under the third harmonic (dB) | at least 10 | 48.0 | 45.9 | 57.7 | extracted core | met |
 | V/I offset sigma, 50 mismatch samples (mV) | at most 3 | 2.38 | | | extracted core | met |
-| Systematic offset of the core alone, no mismatch (mV) | within 0.5 | 4.5e-8 | -4.6e-10 | -2.9e-9 | extracted core | met |
-| Power-down current, both rails and the iref pin (nA) | at most 300, stretch 100 | 5.0 | 5.1 | 9.1 | extracted core | met |
+| Systematic offset of the core alone, no mismatch (mV) | within 0.5 | 6.1e-9 | -4.6e-10 | -2.9e-9 | extracted core | met |
+| Power-down current, both rails and the iref pin (nA) | at most 300, stretch 100 | 5.0 | 5.2 | 10.8 | extracted core | met |
 | Wake-up to a code within 2 LSB of settled (us) | at most 1.5 | 1.22 | 1.22 | 1.22 | extracted core | met |
 | Rings starting latched or in common mode | 0 | 0 | 0 | 0 | extracted core | met |
-| Tail current error when the first window opens (%) | at most 0.5 | 0.18 | 0.20 | 0.27 | extracted core | met |
+| Tail current error when the first window opens (%) | at most 0.5 | 0.18 | 0.20 | 0.28 | extracted core | met |
 | Requests of the wake sequence without a code | 0 | 0 | 0 | 0 | extracted core | met |
-| Highest ring frequency at full scale (MHz) | below 50 | 25.3 | 24.0 | 25.6 | extracted core | met |
+| Highest ring frequency at full scale (MHz) | below 50 | 25.3 | 24.0 | 25.5 | extracted core | met |
 | Repeated single conversion (codes) | 0 | 0 | 0 | 0 | extracted core | met |
-| Largest departure at small inputs of both signs from the line through +/-16 mV (LSB) | at most 0.25 | 0.23 | 0.40 | 0.07 | extracted core | missed at ss_cold, pending |
-| Repeated single conversion, phase (LSB) | at most 0.05 | 0.0001 | 0.0016 | 0.0032 | extracted core | met |
+| Largest departure at small inputs of both signs from the line through +/-16 mV (LSB) | at most 0.25 | 0.086 | 0.317 | 0.042 | extracted core | missed at ss_cold, pending |
+| Gain through +/-0.3 mV against the gain through +/-16 mV | | 1.22 | 1.57 | 1.03 | extracted core | |
+| Repeated single conversion, phase (LSB) | at most 0.05 | 0.0000 | 0.0017 | 0.0033 | extracted core | met |
 | Tail and cascode headroom at +FS (V) | at least 0.75 | 1.45 | 1.06 | 1.89 | extracted core | met |
 | Header replica feed headroom at +FS (V) | at least 0.2 | 1.03 | 0.44 | 1.77 | extracted core | met |
 | Header replica top over the faster ring's top at full scale (V) | at least 0.08 | 0.30 | 0.40 | 0.13 | extracted core | met |
@@ -68,12 +69,12 @@ All figures below are from the whole sign-off run of commit 1287e72, made by `.c
 | Largest ring or replica top, waking and converting (V) | at most 1.98 | 1.26 | 1.43 | 1.08 | extracted core | met |
 | Largest voltage on a 1.8 V device, entering sleep and asleep (V) | at most 1.98 | 1.80 | 1.71 | 1.89 | extracted core | met |
 | Largest ring or replica top, entering sleep and asleep (V) | at most 1.98 | 1.23 | 1.40 | 0.97 | extracted core | met |
-| Codes of the model at the five levels | | -158 -79 0 79 158 | -150 -75 0 75 150 | -176 -88 0 88 176 | model | |
-| Largest difference, model against transistors, five levels (LSB) | at most 2 | 1 | 1 | 1 | model, extracted core | met |
-| Span of a ramp of 4096 levels, -FS to +FS (codes) | at least 256 | 316 | 300 | 352 | model | met |
-| Endpoint INL over the ramp, code density (LSB) | at most 2 | 0.60 | 0.83 | 0.91 | model | met |
-| Largest DNL over the ramp (LSB), missing codes | | 1.00, 9 | 1.00, 5 | 1.00, 10 | model | |
-| SNDR of 1024 single conversions of a full-scale sine (dB) | at least 49.9 | 48.64 | 48.50 | 50.13 | model | missed at tt and ss_cold, pending |
+| Codes of the model at the five levels | | -158 -79 0 79 158 | -150 -75 0 75 150 | -175 -87 0 87 175 | model | |
+| Largest difference, model against transistors, five levels (LSB) | at most 2 | 1 | 0 | 1 | model, extracted core | met |
+| Span of a ramp of 4096 levels, -FS to +FS (codes) | at least 256 | 316 | 300 | 350 | model | met |
+| Endpoint INL over the ramp, code density (LSB) | at most 2 | 0.92 | 0.85 | 0.60 | model | met |
+| Largest DNL over the ramp (LSB), missing codes | | 1.01, 8 | 1.00, 2 | 1.00, 6 | model | |
+| SNDR of 1024 single conversions of a full-scale sine (dB) | at least 49.9 | 49.01 | 48.60 | 49.35 | model | missed, pending |
 | Failures of the logic testbench around the model | 0 | 0 | | | RTL | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | RTL | met |
 | Worst setup slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.97 | | | routed logic | met |
@@ -85,7 +86,7 @@ All figures below are from the whole sign-off run of commit 1287e72, made by `.c
 | DRC errors of the drawn core, KLayout deck and Magic rules | 0 | 0 | | | layout | met |
 | LVS of the drawn core | match | match | | | layout | met |
 
-The rings with their wire loads run at about 20.7 MHz at 8.5 uA and tt, so the code is smaller than in the first landing (316 codes of span at tt against 360). The logic rows have no process corner and are listed under tt, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries in one run. The crossings of the specification's ranges and the mismatch records are run outside CI and recorded in doc/ (Crossings of the specification's ranges, Mismatch records): every one on the extracted core, and every one made before the integration settings of this release, so they are stale for the present testbenches.
+The rings with their wire loads run at about 20.7 MHz at 8.5 uA and tt, so the code is smaller than in the first landing (316 codes of span at tt against 360). The logic rows have no process corner and are listed under tt, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries in one run. The crossings of the specification's ranges and the mismatch records are run outside CI and recorded in doc/ (Crossings of the specification's ranges, Mismatch records): every one on the extracted core. The small-input records at the crossings and over mismatch were made on the present design, and every other one before the integration settings and the tap buffers of this release, so those are stale.
 
 ## Drawn core
 
@@ -117,21 +118,21 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 | `make flow` | The stock OpenROAD flow on biltick_ctrl for sky130hd into `build/flow` (the flow's own `make lvs` fails as installed and is left out) |
 | `python3 doc/plots.py --run build/signoff/biltick --out doc` | Redraws the datasheet's plots from the run folders of a whole run |
 
-`.ci/run` installs what the checks use and calls `make test`. The whole run of commit 1287e72 took 24.3 minutes and 136 CPU-minutes on 8 cores (user and system time of `.ci/run`), within the specification's aim of 30 minutes and the project's budget of 200 CPU-minutes, so on a machine of two cores it needs about 70 minutes of CI's 120. The table gives each testbench's ngspice time in that run, the analysis and netlist time that `rusage all` reports at the end of every deck, added over the decks of a command testbench and over the samples of vi_offset. `python3 -m measure.bench_times build/signoff/biltick/spec` prints it from a run folder.
+`.ci/run` installs what the checks use and calls `make test`. The whole run of commit 464b82c took 26.9 minutes and 143.5 CPU-minutes on 8 cores (user and system time of `.ci/run`), within the specification's aim of 30 minutes and the project's budget of 200 CPU-minutes, so on a machine of two cores it needs about 75 minutes of CI's 120. The table gives each testbench's ngspice time in that run, the analysis and netlist time that `rusage all` reports at the end of every deck, added over the decks of a command testbench and over the samples of vi_offset. `python3 -m measure.bench_times build/signoff/biltick/spec` prints it from a run folder.
 
 | Testbench | tt (s) | ss_cold (s) | ff_hot (s) | What runs |
 |---|---|---|---|---|
-| conversion | 941 | 949 | 939 | whole circuit, five levels and the repeat (6.87 us), with the model's DC transfer and ring release |
-| small_input | 635 | 593 | 671 | whole circuit, six small levels (6.27 us) |
-| vi_linearity | 347 | 366 | 351 | converter, header and rings, three periods and the ramps (3.21 us recorded) |
-| wake | 244 | 249 | 257 | whole circuit from sleep to the second code (2.52 us) |
-| vi_offset | 302 | | | 50 mismatch samples of a three-point DC transfer |
-| model_fullcode | 269 | | | the model's DC transfer and ring release alone |
-| ring_frequency | 67 | 61 | 79 | converter, header and rings at +FS and -FS, 2 ns step |
-| power_down | 19 | 16 | 19 | macro awake, running and asleep, gear at 8 ns |
-| planted faults | | | | circuit_ring_load 241 s (model_fullcode at tt), circuit_replica_feed 202 s (ring_frequency at three corners), logic_window_short about 45 s of wall time |
+| conversion | 919 | 917 | 913 | whole circuit, five levels and the repeat (6.87 us), with the model's DC transfer and ring release |
+| small_input | 820 | 810 | 838 | whole circuit, eight small levels after the bias has settled (8.87 us) |
+| vi_linearity | 381 | 366 | 362 | converter, header and rings, three periods and the ramps (3.21 us recorded) |
+| wake | 246 | 240 | 243 | whole circuit from sleep to the second code (2.52 us) |
+| vi_offset | 310 | | | 50 mismatch samples of a three-point DC transfer |
+| model_fullcode | 253 | | | the model's DC transfer and ring release alone |
+| ring_frequency | 65 | 52 | 71 | converter, header and rings at +FS and -FS, 2 ns step |
+| power_down | 20 | 16 | 18 | macro awake, running and asleep, gear at 8 ns |
+| planted faults | | | | circuit_ring_load 230 s (model_fullcode at tt), circuit_replica_feed 173 s (ring_frequency at three corners), logic_window_short about 45 s of wall time |
 
-The logic testbench took about 48 s and the flow about 150 s of wall time in the same run, and the drawn core's own sign-off (DRC, LVS, extraction, vi_core_offset and its fault) about 20 s. The rest of the 136 CPU-minutes is signoff's netlisting and extraction, the builds and pytest.
+The logic testbench took about 48 s and the flow about 150 s of wall time in the whole run of commit 1287e72 (not timed in this one), and the drawn core's own sign-off (DRC, LVS, extraction, vi_core_offset and its fault) about 20 s. The rest of the 143.5 CPU-minutes is signoff's netlisting and extraction, the builds and pytest.
 
 ## Layout of the repository
 
@@ -153,8 +154,8 @@ The logic testbench took about 48 s and the flow about 150 s of wall time in the
 
 Every item below stands in `signoff/pending`, which `make test` prints, so the verdict of a whole run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-- The model's SNDR over single conversions of a full-scale sine is 48.64 dB at tt and 48.50 dB at ss_cold (50.13 dB at ff_hot) against the 8 bits (49.9 dB) that the project holds it to. A single conversion from held rings quantizes to floor(phase A) - floor(phase B), whose error is twice that of an ideal quantizer of the same step on average, so 8 bits need a span of about 361 codes. On the present fit, R1 of 40 kohm reads 49.87 and 49.49 dB at tt and ss_cold, and 34 kohm reads 50.50 and 51.15 dB but 49.76 dB at ff_hot, where the model's sine reaches a third harmonic of -53.8 dBc (Real-number model, Quantization of single conversions). The row stays open with the cross pair's ratios to be tuned again at a lower degeneration.
-- The small-input testbench reads a largest departure of 0.40 LSB at ss_cold against the 0.25 LSB that the project holds it to. It reads 0.40 LSB under gear and trapezoidal integration and at half the step, so it is the circuit's. The two rings repel each other while their phases lie within about a step, because each ring's edges reach the other output through the converter's shared source nodes (failure note "Rings coupled through the converter at small inputs").
+- The model's SNDR over single conversions of a full-scale sine is 49.01 dB at tt, 48.60 dB at ss_cold and 49.35 dB at ff_hot against the 8 bits (49.9 dB) that the project holds it to. ff_hot read 50.13 dB before the tap buffers' output pfet was narrowed, which moved its fit. A single conversion from held rings quantizes to floor(phase A) - floor(phase B), whose error is twice that of an ideal quantizer of the same step on average, so 8 bits need a span of about 361 codes. On the fit before that change, R1 of 40 kohm reads 49.87 and 49.49 dB at tt and ss_cold, and 34 kohm reads 50.50 and 51.15 dB but 49.76 dB at ff_hot, where the model's sine reaches a third harmonic of -53.8 dBc (Real-number model, Quantization of single conversions). The row stays open with the cross pair's ratios to be tuned again at a lower degeneration.
+- The small-input testbench reads a largest departure of 0.317 LSB at ss_cold against the 0.25 LSB that the project holds it to (0.086 at tt, 0.042 at ff_hot), 0.259 LSB at the crossing ss_cold_rc_low, and up to 0.330 LSB over five mismatch samples at tt. It is not the rings pulling each other, which reads at most 0.095 LSB at the ring nodes, but the tap buffers: their output falls later than it rises, so the steps that the logic counts come alternately long and short. The output pfet at minimum width evens them to 67 % of a step at ss_cold, from 103 %, and that was the third recorded attempt after output cascodes and own header gate feeds, which moved nothing. A tap buffer that takes both output edges from a falling drain is the fix at the cause (failure note "Uneven tap steps at small inputs").
 - Over five mismatch samples of the wake testbench at tt, the tail current was 0.94 to 4.54 % from its settled value when the first window opened (0.11 % without mismatch in that record, 0.18 % in the whole run of commit 1287e72), because the boost diode units settle on their own mismatched level. The record was made on 2026-12-22 on an earlier design and has not been rerun (Mismatch records).
 - The stretch third harmonic at tt (-66 dBc) is missed by 0.76 dB on the extracted core (-65.24 dBc, within 0.04 dB over halvings of step and reltol and over the record's start). The static third order of the converter is at its null for the present ratios.
 - Over ten mismatch samples of the linearity testbench at tt, the third harmonic read -62.73 to -72.14 dBc with the spectral floor less than 10 dB under it in five samples. That record was read with the earlier plain fit over five periods, which the ring edges at the record's ends disturb, and has not been rerun with the ramped fit (Mismatch records).
