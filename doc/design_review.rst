@@ -241,7 +241,7 @@ The landing on codes around zero was read with its records, the whole run was re
    * - P4
      - Six small levels read 0.28 LSB at tt and 0.46 LSB at ss_cold away from zero against the line through their outer levels, and the project's first small-input window opened while the tail was still settling.
      - Serious
-     - Every small-input window now opens after the bias has settled, at eight levels from 0.3 to 3.2 mV of both signs between +/-16 mV. Copies that cut the paths between the rings (output cascodes, own header gate feeds) lowered ring A's ripple in ring B's supply a hundredfold and moved no departure, and ring A alone read half the departure of both rings. The cause is the tap buffers' uneven output edges: at the taps the steps come alternately long and short, by 53 % of a step at tt and 103 % at ss_cold, while the ring nodes' crossings come within 1.3 %. Read at the ring nodes, ss_cold departs by at most 0.095 LSB. The tap buffer's output pull-up at minimum width evens the steps to 25 % and 67 %, and the small-input testbench reads 0.086, 0.318 and 0.042 LSB in single runs. Halving reltol moved no departure by 0.001 LSB at tt or ff_hot. The fix at the cause, a tap buffer whose output takes both edges from a falling drain, is left for the drawn ring channel (failure note on uneven tap steps at small inputs). The datasheet gives the gain near zero against the gain through the outer levels at each corner.
+     - Every small-input window now opens after the bias has settled, at eight levels from 0.3 to 3.2 mV of both signs between +/-16 mV. Copies that cut the paths between the rings (output cascodes, own header gate feeds) lowered ring A's ripple in ring B's supply a hundredfold and moved no departure, and ring A alone read half the departure of both rings. The cause is the tap buffers' uneven output edges: at the taps the steps come alternately long and short, by 53 % of a step at tt and 103 % at ss_cold, while the ring nodes' crossings come within 1.3 %. Read at the ring nodes, ss_cold departs by at most 0.095 LSB. The tap buffer's output pull-up at minimum width evens the steps to 25 % and 67 %, and the small-input testbench reads 0.086, 0.317 and 0.042 LSB at tt, ss_cold and ff_hot in the whole run of commit 464b82c. Halving reltol moved no departure by 0.001 LSB at tt or ff_hot. The fix at the cause, a tap buffer whose output takes both edges from a falling drain, is left for the drawn ring channel (failure note on uneven tap steps at small inputs). The datasheet gives the gain near zero against the gain through the outer levels at each corner.
      - Project row small_input at every corner in the whole run, open at ss_cold after three recorded attempts (pending row biltick:spec:small_input). The crossings of small_input and its five mismatch samples on the present design (Crossings of the specification's ranges, Mismatch records). pytest: gain through a pair of opposite levels, and a missing level fails.
    * - P5
      - The linearity record's floor margin moved by 6.5 dB at ff_hot when the step was halved from 0.05 to 0.025 ns, and at the converged step the floor at ss_cold stood at the row's 10 dB.

@@ -155,7 +155,7 @@ The folder of conversion also keeps model_levels.txt (transistor and model codes
 Results
 -------
 
-The whole sign-off run of commit 1287e72 (``bash .ci/run`` in a clean clone with an empty HOME, 2026-12-23) gave the figures below, from the conversion testbench at each corner, with the fit held out of the comparison levels and its ring release at trapezoidal integration and 0.05 ns (Integration settings, Ring phases).
+The whole sign-off run of commit 464b82c (``bash .ci/run`` in a clean clone with an empty HOME, 2026-12-23) gave the figures below, from the conversion testbench at each corner, with the fit held out of the comparison levels and its ring release at trapezoidal integration and 0.05 ns (Integration settings, Ring phases).
 
 .. list-table::
    :header-rows: 1
@@ -166,43 +166,43 @@ The whole sign-off run of commit 1287e72 (``bash .ci/run`` in a clean clone with
      - ff_hot
    * - Transistor codes, -FS to +FS
      - -158 -78 0 78 158
-     - -150 -76 0 76 150
-     - -176 -87 0 87 176
+     - -150 -75 0 75 150
+     - -175 -88 0 88 175
    * - Model codes, -FS to +FS
      - -158 -79 0 79 158
      - -150 -75 0 75 150
-     - -176 -88 0 88 176
+     - -175 -87 0 87 175
    * - conversion.model_error_lsb
      - 1
-     - 1
+     - 0
      - 1
    * - conversion.model_span_codes
      - 316
      - 300
-     - 352
+     - 350
    * - conversion.model_inl_full_lsb
+     - 0.92
+     - 0.85
      - 0.60
-     - 0.83
-     - 0.91
    * - conversion.model_dnl_full_lsb, conversion.model_missing_codes
-     - 1.00, 9
-     - 1.00, 5
-     - 1.00, 10
+     - 1.01, 8
+     - 1.00, 2
+     - 1.00, 6
    * - conversion.model_sndr_db (conversion.model_enob_bits)
-     - 48.64 (7.79)
-     - 48.50 (7.76)
-     - 50.13 (8.03)
+     - 49.01 (7.85)
+     - 48.60 (7.78)
+     - 49.35 (7.90)
    * - Largest residual of the cubic fit of a ring current (nA)
      - 0.096
      - 0.079
      - 0.106
    * - Largest residual of a ring's frequency quadratic (ppm) and start-delay line (ps) at its fit levels
-     - 550, 131
-     - 985, 140
-     - 843, 259
+     - 564, 120
+     - 990, 148
+     - 846, 265
 
 Every missing code is a place where both rings cross a whole step at the same input, so the code steps by 2 there.
-Each difference of one code lies at -FS/2 or +FS/2, where the transistor phases read 78.66 to 78.68 LSB at tt and 75.18 to 75.19 LSB at ss_cold, within a third of a step of the next whole code.
+Each difference of one code lies at -FS/2 or +FS/2, where the transistor phases read 78.46 to 78.48 LSB at tt and 87.47 to 87.49 LSB at ff_hot, within half a step of the next whole code. The transistor codes at ss_cold moved by one at +/-FS/2 from the run of commit 1287e72 and those at ff_hot by one at every level but zero, because the tap buffers' narrower output pfet (commit e9c4b40) evened the tap steps; ff_hot's SNDR fell from 50.13 to 49.35 dB with the fit that moved with them.
 model_fullcode at tt, the target of the planted ring-load fault, read the same span (316 codes) from its own fit in the same run.
 
 Held-out fit at tt
@@ -336,7 +336,7 @@ An earlier set of these attempts ran before the fit was moved off the comparison
 The span grows as the degeneration falls, and the converter's third order grows faster.
 At 34 kohm the SNDR passes 8 bits at tt and ss_cold, but at ff_hot the third harmonic of the sine reaches -53.8 dBc, at the specification's -54 dBc, and the SNDR stays at 49.76 dB.
 A smaller degeneration alone therefore trades the model's SNDR against the third harmonic at ff_hot.
-Two attempts (40 and 34 kohm) are counted on the present fit, and neither meets the row at every corner.
+Two attempts (40 and 34 kohm) are counted on the fit of the design before the tap buffers' output pfet was narrowed (commit e9c4b40), and neither meets the row at every corner. They were not rerun on the present fit.
 Reaching 8 bits at every corner needs the cross pair's ratios (p, q and x) tuned again at a lower degeneration, or a higher ring gain, and either one reopens the linearity, headroom and header rows that are closed at every corner today.
 The drawn core keeps 50 kohm, and the row stays open, not out of reach.
 
@@ -346,7 +346,7 @@ Records outside CI
 ``make model_records`` runs the ramp and the sine on the parameter files of the last whole run (build/signoff/biltick/spec/conversion/CORNER/model_params.txt), nominal and over 20 draws of ring mismatch with fixed seeds (1 to 20).
 Each draw sets ring_a_scale and ring_b_scale to 1 plus a normal draw of sigma 0.36 % and 0.33 %, the sigmas of ring A and ring B at 8.5 uA in the mismatch record (Mismatch records, Ring pair).
 
-The records below were made on 2026-12-23 by ``make model_records`` on the parameter files of the whole run of commit 1287e72, which the conversion testbench writes at each corner (63 runs, 3.3 minutes of CPU time on two processes).
+The records below were made on 2026-12-23 by ``make model_records`` on the parameter files of the whole run of commit 464b82c, which the conversion testbench writes at each corner (63 runs, 3.1 minutes of CPU time on two processes).
 
 .. list-table:: Model over 20 ring mismatch draws, single conversions
    :header-rows: 1
@@ -359,60 +359,60 @@ The records below were made on 2026-12-23 by ``make model_records`` on the param
      - Greatest
    * - tt
      - SNDR (dB)
-     - 48.64
-     - 48.32
-     - 48.51
-     - 48.87
+     - 49.01
+     - 48.29
+     - 48.70
+     - 49.06
    * - tt
      - INL (LSB)
-     - 0.60
-     - 0.60
-     - 0.83
+     - 0.92
+     - 0.61
+     - 0.81
      - 1.00
    * - tt
      - missing codes
-     - 9
+     - 8
      - 2
-     - 6.7
-     - 13
+     - 6.35
+     - 12
    * - ss_cold
      - SNDR (dB)
-     - 48.50
-     - 47.55
-     - 48.24
-     - 48.61
+     - 48.60
+     - 47.73
+     - 48.27
+     - 48.65
    * - ss_cold
      - INL (LSB)
-     - 0.83
-     - 0.58
+     - 0.85
+     - 0.55
      - 0.81
      - 1.00
    * - ss_cold
      - missing codes
-     - 5
-     - 3
-     - 5.4
-     - 12
+     - 2
+     - 2
+     - 5.80
+     - 8
    * - ff_hot
      - SNDR (dB)
-     - 50.13
-     - 49.02
-     - 49.53
-     - 49.93
+     - 49.35
+     - 49.01
+     - 49.43
+     - 49.87
    * - ff_hot
      - INL (LSB)
-     - 0.91
-     - 0.63
-     - 0.82
-     - 0.99
+     - 0.60
+     - 0.62
+     - 0.85
+     - 1.06
    * - ff_hot
      - missing codes
-     - 10
-     - 3
-     - 6.8
-     - 11
+     - 6
+     - 4
+     - 6.95
+     - 12
 
-The largest DNL is 1.00 to 1.02 LSB in every draw, where both rings cross a whole step together.
+The largest DNL is 1.00 to 1.01 LSB in every draw, where both rings cross a whole step together.
 Ring mismatch moves the sum of the two phases and so the places where codes go missing, but not the average quantization error, so the SNDR stays within about 1 dB of the nominal figure.
-One draw at ff_hot reaches 49.93 dB; no draw at tt or ss_cold reaches 49.9 dB.
+No draw at any corner reaches 49.9 dB, the highest being 49.87 dB at ff_hot.
 
