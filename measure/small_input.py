@@ -8,6 +8,8 @@ from measure.records import RecordError, environment, folder, read, run
 
 # differential input of each conversion in the order of the testbench
 LEVELS_MV = (0.3, -16.0, -0.3, 1.2, -3.2, 3.2, -1.2, 16.0)
+# inner levels whose opposite is also run, for the gain near zero
+PAIRS_MV = (0.3, 1.2, 3.2)
 
 
 def departures(levels, phases):
@@ -60,10 +62,9 @@ def main():
     print("departures: " + " ".join(f"{level:g}:{value:+.4f}" for level, value in found_departures))
     print(f"gain_lsb_per_mv = {slope:.5f}")
     # gain near zero against the gain through the outer levels, from each pair of opposite inner levels
-    for level in sorted({abs(value) for value in LEVELS_MV if -value in LEVELS_MV and value > 0}):
-        if level < max(LEVELS_MV):
-            name = f"{level:g}".replace(".", "p")
-            print(f"gain_ratio_{name}mv = {pair_gain(LEVELS_MV, phases, level) / slope:.4f}")
+    for level in PAIRS_MV:
+        name = f"{level:g}".replace(".", "p")
+        print(f"gain_ratio_{name}mv = {pair_gain(LEVELS_MV, phases, level) / slope:.4f}")
     print(f"departure_lsb = {largest(found_departures):.4f}")
 
 
