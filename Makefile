@@ -12,6 +12,8 @@ all: conversion
 include rtl/rtl.mk
 include layout/layout.mk
 include sweeps/sweeps.mk
+include sweeps/noise.mk
+include sweeps/records.mk
 include model/model.mk
 include flow/flow.mk
 

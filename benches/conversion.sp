@@ -33,6 +33,13 @@ meas tran power_mid avg power from=3.1u to=3.8u
 let active_power_uw = power_mid*1e6
 print active_power_uw
 
+* energy of the mid-scale window alone, from the rings' release to their hold
+meas tran mid_release when v(ring_run)=0.9 rise=3
+meas tran mid_hold when v(ring_run)=0.9 fall=3
+meas tran window_energy integ power from=$&mid_release to=$&mid_hold
+let energy_window_pj = window_energy*1e12
+print energy_window_pj
+
 * tail and cascode headroom at +FS
 let headroom_p = v(avdd) - v(xdut.xvi.s1p)
 let headroom_n = v(avdd) - v(xdut.xvi.s1n)

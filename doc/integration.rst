@@ -24,8 +24,14 @@ Each deck gives its reason beside its tran line.
      - power_down
      - gear, 8 ns, 1e-3
    * - DC transfers
-     - vi_offset, the DC transfer of the model testbenches, vi_core_offset
+     - vi_offset, the DC transfer of the model testbenches
      - no time step
+   * - Settling of the drawn core with fixed ring loads
+     - vi_core_settling (signoff/vi_core.toml)
+     - trapezoidal, 0.1 ns, 1e-3
+   * - Ring period of the drawn channel alone
+     - ring_channel_frequency (signoff/ring_channel.toml)
+     - gear, 0.2 ns, 1e-3
 
 The records outside CI keep the settings that they were made with: the ring pair record at gear and 0.05 ns, and the ring gain record at gear and 0.2 ns.
 At 0.05 ns nearly every time point lies at the maximum step, whether the rings run or are held, so a testbench costs by the time that it simulates and not by the edges that it resolves.

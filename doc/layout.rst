@@ -185,16 +185,23 @@ Building and checking
    * - ``signoff extract signoff/vi_core.toml``
      - Extracts the core and matches it against the schematic, in seconds
    * - ``signoff run signoff/vi_core.toml``
-     - DRC in the kit's KLayout deck and in Magic's rules, LVS, extraction, the offset testbench and the planted layout fault
+     - DRC in the kit's KLayout deck and in Magic's rules, LVS, extraction, the settling testbench and the planted layout fault
 
-The offset testbench (benches/vi_core_offset.sp) loads the extracted core with the schematic bias and both ring channels with their tap buffers, the rings held so that a DC analysis has an operating point.
-The inputs come through the column model (10 kohm, 200 fF).
-Three DC points 5 mV apart around 0.7 V give the input at which the two ring currents are equal.
+The settling testbench (benches/vi_core_settling.sp) holds the core's one row, because a capacitance-only extraction cannot move a DC figure and the settling after an input step depends on the capacitance of every node in the signal path.
+The core is biased by ideal sources at the voltages that the bias block gives it at each corner, and the inputs step from -FS to +FS (1 ns edges) through the column model (10 kohm, 200 fF).
+Each ring top is loaded by a linearised running ring (benches/ring_loads.inc): the ring's slope resistance at the ring current of zero input (15.4 kohm at tt) to the voltage that puts the top at its level there, beside the held ring's top capacitance and the 15 fF wire estimate.
+The figure is the time from the step until the difference of the two header currents last leaves a band of 0.1 % of its step around its final value.
+
+The row holds it to 160 ns.
+Single windows open at most every 96 cycles, so an input that changes as one window closes has 16 cycles (160 ns) to settle before the next opens, and 0.1 % of a full-scale step is about a third of an LSB.
+A resistor of the ring's top voltage over its current (104 kohm at tt) in place of the linearised ring makes the ring-top node about seven times slower and reads 265 ns at tt.
+With both rings running as transistors instead, the charge that the current difference lacks after the step, over the step of the current, came to 8.41 ns at tt against 8.33 ns with the linearised loads (extracted core, ring channels without their route estimates, trapezoidal at 0.05 ns, 2026-12-23).
 
 Results
 -------
 
-Figures from ``signoff run signoff/vi_core.toml -j 2`` on the working tree of 2026-12-22, verdict SIGNOFF PASS, at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C) and ff_hot (3.6 V, 85 C).
+Figures from ``signoff run signoff/vi_core.toml -j 2`` on the working tree of 2026-12-23 (commit c8cee52 and the settling row), verdict SIGNOFF PASS, at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C) and ff_hot (3.6 V, 85 C).
+The schematic's figures come from ``signoff sim signoff/vi_core.toml vi_core_settling --schematic`` on the same tree.
 
 .. list-table::
    :header-rows: 1
@@ -224,23 +231,25 @@ Figures from ``signoff run signoff/vi_core.toml -j 2`` on the working tree of 20
      - 72 devices and 10 ports match
      -
      -
-   * - Systematic input offset (mV)
-     - -0.5 to 0.5
-     - 2.3e-8
-     - 1.6e-7
-     - 6.7e-9
-   * - Ring current at balance (uA)
+   * - Settling to 0.1 % after a full-scale step, extracted (ns)
+     - at most 160
+     - 41.9
+     - 40.5
+     - 47.6
+   * - Settling to 0.1 % after a full-scale step, schematic (ns)
      -
-     - 8.61
-     - 8.47
-     - 8.77
-   * - Transconductance of the ring current difference (uA/V)
+     - 35.7
+     - 33.3
+     - 39.7
+   * - Step of the header current difference (uA)
      -
-     - 24.2
-     - 22.2
-     - 26.1
+     - 9.63
+     - 8.86
+     - 10.39
 
-The drawn devices are the same on both sides, so the core has no systematic offset at DC beyond rounding, as in the schematic (3.2e-9 mV at tt).
+The extraction lengthens the settling by 6 to 8 ns (17 to 22 %).
+Halving the maximum step of 0.1 ns twice, and a reltol of 1e-4, moved the figure by less than 0.01 ns at tt.
+
 The routes are not symmetric, and their capacitance differs between the two sides.
 
 .. list-table::
@@ -260,3 +269,305 @@ The routes are not symmetric, and their capacitance differs between the two side
      - 59, 56
    * - inp, inn
      - 56, 52
+
+Drawn ring channel
+==================
+
+The ring channel (cells/ring_channel.spice) is one 11-stage differential ring of cells/ring.spice with its hold switches and the 11 tap buffers that read it.
+Both rings of the macro are copies of this cell.
+It is drawn in Magic by the script layout/ring_channel.tcl.
+Every device is a single finger of its schematic size from the kit's generators, drawn without a guard ring of its own, and the script draws the wells, the ties and every route as straight metal at fixed coordinates.
+Metal1 stays near the devices, metal2 runs horizontally and metal3 vertically.
+The channel is 73.1 um wide and 40.6 um tall (2966 um2).
+
+.. figure:: ring_channel_layout.png
+   :width: 100%
+
+   The drawn channel, plotted by layout/plot.py from build/layout/ring_channel.gds (``make layout_png``).
+
+Floorplan
+---------
+
+The stages lie in two rows that face each other across the middle of the cell.
+Stages 0 to 5 run east in the lower row, and stages 6 to 10 run west in the upper row, which is the lower row turned by 180 degrees and set in by half a slot.
+Each stage takes a slot 10 um wide, with its tap buffer in the same slot on the outer side of its row.
+From the middle outwards, a row holds these bands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Contents
+   * - Middle rail
+     - vss on metal1 over a p-tap strip, shared by both rows
+   * - Stage nfets
+     - two nfets a stage, drains towards the middle onto one metal2 track
+   * - Node tracks
+     - four metal2 tracks that carry the ring nodes, crossed by the gate lines of the stages
+   * - Stage pfets
+     - four pfets a stage in the ring well, drains outwards onto one metal2 track
+   * - Top rail
+     - top on metal1 over the n-tap strip of the ring well
+   * - Tap rail
+     - vss on metal1 over a p-tap strip, which takes the sources of the tap buffers' nfets
+   * - Tap buffers
+     - the nfets of each buffer, three channels of metal2 tracks and its pfets in the vdd well
+   * - Outer ring
+     - vss on metal1 over the p-tap ring around the whole cell
+
+Within a slot the stage pfets lie in the order latch_p, forward_p, forward_n, latch_n from the slot's start, and the two forward nfets under the forward pfets.
+The forward gates of a stage are straight metal1 lines from the nfet's gate contact to the pfet's, and the latch gates run from the pfet's gate contact to the node track, each with a via onto its node's track.
+Each node has one metal3 riser in its own slot, 3.32 um (p) or 6.68 um (n) from the slot's start, which joins the pfet drain track, the node track, the nfet drain track and the gate of its tap buffer's input device.
+
+Stage placement
+---------------
+
+A node joins the drains and the other side's latch gates of its own stage to the forward gates of the next stage and to its tap buffer.
+In the folded rows the next stage is one slot along, so every node track is about one slot long (10.8 um for p, 13.4 um for n).
+The two nodes at each end of the rows (p5 and n5 at the east end, p10 and n10 at the west end) turn on their risers through the middle to a short track in the other row, and come to the same capacitance as the others.
+The half-slot offset of the upper row makes the two turns alike.
+A first drawing with the stages interleaved in one row (0, 10, 1, 9, and so on) had every node cross two slots and gave about 10.6 fF a node, with the stage's former latch nfets.
+
+The node tracks are ordered n_even, p_odd, p_even, n_odd from the pfets, counting by the stage's index.
+A node therefore runs beside nodes of nearly its own phase, and p_k never runs beside n_k.
+In the lower row p10 and n10 take the tracks of the odd stages, because p0 and n0 hold the even ones there.
+
+The hold nfet lies in the lower row west of stage 0.
+The hold pfet (10/0.15 um) is turned so that its width runs east in the empty half slot of the upper row, inside that row's ring well.
+Its source is strapped to the upper top rail, and p0's riser runs on through the middle to its drain.
+
+Wells and ties
+--------------
+
+The stage pfets of each row, and in the upper row the hold pfet, sit in one n-well tied to top by the n-tap strip under the top rail and by n-tap strips at both ends of the well.
+The tap buffers of each row have an n-well of their own tied to vdd, ringed by n-taps.
+The ring of the tap well has metal1 at both ends and li along its long sides, with metal1 drops onto vdd between the slots, where the vdd pads of neighbouring limiters are joined.
+A p-tap rail on vss lies between each tap well and the ring well.
+The cell is enclosed by a p-tap ring on vss, and vss is the only net that touches the substrate.
+
+Labelled nets
+-------------
+
+Every port is labelled in the top cell in the schematic's order.
+The node nets p0 to p10 and n0 to n10 are labelled on their risers, so that the extracted netlist keeps their names (v(xdut.xchan_a.p3) and so on).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layer
+     - Port
+     - Place
+   * - top, vdd, en
+     - metal3
+     - 1, 3, 4
+     - lines at the west end that join the two rows
+   * - vss
+     - metal1
+     - 2
+     - outer ring
+   * - run, hold
+     - metal2
+     - 5, 6
+     - west edge
+   * - t0 to t5
+     - metal3
+     - 7 to 12
+     - bottom edge
+   * - t6 to t10
+     - metal3
+     - 13 to 17
+     - top edge
+
+Building and checking
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``make layout``
+     - Writes build/layout/ring_channel.gds beside build/layout/vi_core.gds
+   * - ``make layout_png``
+     - Plots doc/ring_channel_layout.png as well
+   * - ``signoff extract signoff/ring_channel.toml``
+     - Extracts the channel and matches it against the schematic, in seconds
+   * - ``signoff run signoff/ring_channel.toml``
+     - DRC, LVS, extraction, the ring frequency testbench and the planted layout fault
+
+The schematic of the channel is read from cells/ring_channel.spice together with cells/ring.spice, cells/ring_stage.spice and cells/tap_buffer.spice, which the configuration lists as the channel's own files.
+The extracted netlist is flat, so it holds no subcircuit that could be taken for the bias block's ring_stage replica.
+
+The ring frequency testbench (benches/ring_channel_frequency.sp) feeds the channel as the converter does.
+An ideal source at the ring current of zero input drives a copy of the converter's header (nfet_g5v0d10v5, 22/0.5 um in 11 fingers), whose source is the ring top and whose gate is held at the bias block's vhdr.
+Both values are parameters of each corner, the current from ring_ua of the drawn core's offset testbench and vhdr from the bias block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring current (uA)
+     - vhdr (V)
+   * - tt
+     - 8.61
+     - 2.27
+   * - ss_cold
+     - 8.47
+     - 2.56
+   * - ff_hot
+     - 8.77
+     - 1.83
+
+The ring is held for 200 ns and released, and the frequency is read over ten periods of tap 0 that start 1 us after the release.
+Each tap output carries 5 fF for its flip-flop input and route, which lie outside the channel.
+Gear integration with a 0.2 ns maximum step agreed within 0.15 % with gear at 0.1 ns and with trapezoidal integration at 0.1 ns (schematic, tt), and within 0.17 % with reltol at 1e-4 (extracted, tt).
+
+Results
+-------
+
+Figures from ``signoff run signoff/ring_channel.toml -j 3`` on the working tree of 2026-12-23 (commit c8cee52, the drawn channel and the ring stage without latch nfets), verdict SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Area (um2)
+     -
+     - 2966
+     -
+     -
+   * - Wiring capacitance, all nets (fF)
+     -
+     - 492
+     -
+     -
+   * - DRC errors, KLayout and Magic
+     - 0
+     - 0
+     -
+     -
+   * - LVS
+     - match
+     - 178 devices and 17 ports match
+     -
+     -
+   * - Ring frequency at zero input, extracted (MHz)
+     - 22 to 29
+     - 25.51
+     - 23.87
+     - 26.66
+
+The first extraction, with the stage's former latch nfets (0.42/2.25 um), ran the ring at 15.4 MHz at tt against 24.3 MHz for its schematic without wire loads, and the stage was changed (failure note on the ring gain lost to the drawn wiring).
+
+The table gives each node's extracted capacitance, summed over every capacitor of the net in signoff's extracted netlist (build/signoff/ring_channel/netlists/ring_channel.spice) of the same run.
+The total includes the parts to vss and to top that are listed, and the couplings to other nets, of which the one to the opposite node of the same stage is listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - p_k total (fF)
+     - p_k to vss
+     - p_k to top
+     - n_k total (fF)
+     - n_k to vss
+     - n_k to top
+     - p_k to n_k
+   * - 0
+     - 9.77
+     - 2.06
+     - 3.94
+     - 7.46
+     - 1.89
+     - 2.04
+     - 0.86
+   * - 1
+     - 6.22
+     - 1.26
+     - 1.72
+     - 6.34
+     - 1.58
+     - 1.60
+     - 1.12
+   * - 2
+     - 6.30
+     - 1.38
+     - 1.60
+     - 6.14
+     - 1.29
+     - 1.87
+     - 1.16
+   * - 3
+     - 6.17
+     - 1.31
+     - 1.72
+     - 6.32
+     - 1.58
+     - 1.60
+     - 1.12
+   * - 4
+     - 6.30
+     - 1.38
+     - 1.60
+     - 6.14
+     - 1.29
+     - 1.87
+     - 1.16
+   * - 5
+     - 6.25
+     - 1.48
+     - 1.66
+     - 6.43
+     - 1.99
+     - 1.66
+     - 1.01
+   * - 6
+     - 6.38
+     - 1.44
+     - 1.62
+     - 6.14
+     - 1.30
+     - 1.87
+     - 1.16
+   * - 7
+     - 6.17
+     - 1.31
+     - 1.72
+     - 6.32
+     - 1.58
+     - 1.60
+     - 1.12
+   * - 8
+     - 6.30
+     - 1.38
+     - 1.60
+     - 6.14
+     - 1.29
+     - 1.87
+     - 1.16
+   * - 9
+     - 6.17
+     - 1.31
+     - 1.72
+     - 6.32
+     - 1.59
+     - 1.60
+     - 1.12
+   * - 10
+     - 7.55
+     - 1.49
+     - 1.63
+     - 5.76
+     - 1.46
+     - 1.68
+     - 0.86
+
+The 18 nodes away from the hold switches and the west turn lie between 6.14 and 6.43 fF (max/min 1.05), p5 and n5 among them.
+Over all 22 nodes the spread is 5.76 to 9.77 fF (max/min 1.70).
+p0 is the highest because its riser runs on to the hold pfet's 10 um drain, n0 carries the route to the hold nfet, and p10 the longer track of the west turn.
+Each tap output carries 2.3 fF of its own, the 5 fF of its flip-flop excluded.
