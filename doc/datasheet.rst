@@ -27,8 +27,8 @@ Block diagram
              | bias: mirrors, replicas, switches, shifters |                       |  sequence    |     sleep, start
              +---------------------------------------------+                       +--------------+
 
-The V/I core (vi_core) is drawn, and every testbench simulates its extraction.
-The bias, the rings, the tap buffers and the level shifters are transistor schematics.
+The V/I core (vi_core) and the ring channel (ring_channel, one ring with its hold switches and tap buffers, used for both rings) are drawn, and every testbench simulates their extractions.
+The bias and the level shifters are transistor schematics.
 
 Pins
 ----
@@ -293,12 +293,12 @@ Figures
 signoff judges every row against its limit.
 The rows that the specification names have locked limits, and the other rows are the design's own.
 A stretch row is printed and gates nothing.
-In every transistor testbench the V/I core is its extracted layout (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads, and such a figure is listed as coming from the extracted core.
+In every transistor testbench the V/I core and both ring channels are their extracted layouts (parasitic capacitance only) and every other block is its transistor schematic with estimated wire loads between the blocks, and such a figure is listed as coming from the extracted core and channels.
 signoff's own tables label that mixed netlist "schematic".
 The model rows come from the real-number model, fitted at each corner to block simulations of that corner.
 n/a marks a corner at which a row is not judged.
 
-The figures of the table below come from the whole sign-off run of commit 464b82c (``bash .ci/run`` in a clean clone with an empty HOME on 2026-12-23, ``signoff run signoff/biltick.toml`` and ``signoff run signoff/vi_core.toml``), with trapezoidal integration at 0.05 ns in every testbench that reads ring phases or ring-edge currents, gear at 8 ns for the idle currents (Integration settings).
+The figures of the table below come from the whole sign-off run of commit 9be83c9 (``bash .ci/run`` in a clean clone with an empty HOME on 2026-12-23, ``signoff run`` on signoff/biltick.toml, signoff/ring_channel.toml and signoff/vi_core.toml), with trapezoidal integration at 0.05 ns in every testbench that reads ring phases or ring-edge currents, gear at 8 ns for the idle currents (Integration settings).
 
 .. list-table:: Macro
    :header-rows: 1
@@ -321,24 +321,24 @@ The figures of the table below come from the whole sign-off run of commit 464b82
    * - Smallest step between adjacent codes of five levels, -FS to +FS (codes)
      - function_corners
      - at least 60
-     - 78
-     - 75
-     - 87
-     - extracted core
+     - 104
+     - 92
+     - 118
+     - extracted core and channels
    * - Code span of five single conversions, -FS to +FS (codes)
      - span
      - at least 256
-     - 316
-     - 300
-     - 350
-     - extracted core
+     - 416
+     - 370
+     - 476
+     - extracted core and channels
    * - Endpoint INL of five single conversions (LSB)
      - inl
      - at most 2
-     - 1
      - 0
-     - 0.5
-     - extracted core
+     - 0
+     - 1.0
+     - extracted core and channels
    * - Difference of two single conversions at one level (codes)
      - repeat_diff
      - 0
@@ -349,17 +349,17 @@ The figures of the table below come from the whole sign-off run of commit 464b82
    * - Phase difference of two single conversions at one level (LSB)
      - repeat_phase
      - at most 0.05
-     - 0.0000
-     - 0.0017
-     - 0.0033
-     - extracted core
+     - 0.0005
+     - 0.0039
+     - 0.0045
+     - extracted core and channels
    * - Active power of both rails, logic excluded (uW)
      - active_power
      - at most 280
-     - 129.2
+     - 163.8
      - n/a
      - n/a
-     - extracted core
+     - extracted core and channels
    * - Largest departure of the window phase at +/-0.3, +/-1.2 and +/-3.2 mV from the line through -16 and +16 mV (LSB)
      - small_input
      - at most 0.25
@@ -370,17 +370,17 @@ The figures of the table below come from the whole sign-off run of commit 464b82
    * - Voltage across the main tail and its cascode at +FS (V)
      - tail_headroom
      - at least 0.75
-     - 1.449
-     - 1.058
-     - 1.893
-     - extracted core
+     - 1.450
+     - 1.059
+     - 1.894
+     - extracted core and channels
    * - V/I third harmonic, 400 mVpp differential at 1 MHz, loaded by the rings (dBc)
      - vi_hd3
      - at most -54
-     - -65.24
-     - -68.09
-     - -60.23
-     - extracted core
+     - -65.31
+     - -68.80
+     - -61.03
+     - extracted core and channels
    * - V/I third harmonic, stretch target (dBc)
      - vi_hd3_stretch
      - at most -66 (stretch)
@@ -391,10 +391,10 @@ The figures of the table below come from the whole sign-off run of commit 464b82
    * - Spectral floor beside the third harmonic, below it (dB)
      - floor_margin
      - at least 10
-     - 48
-     - 45.94
-     - 57.71
-     - extracted core
+     - 55
+     - 32.88
+     - 57.62
+     - extracted core and channels
    * - V/I input-referred offset, sigma of 50 mismatch samples, untrimmed (mV)
      - vi_offset
      - at most 3
@@ -405,10 +405,10 @@ The figures of the table below come from the whole sign-off run of commit 464b82
    * - Highest ring frequency at full scale (MHz)
      - ring_frequency
      - at most 50
-     - 25.3
-     - 24.02
-     - 25.53
-     - extracted core
+     - 31.3
+     - 28.89
+     - 33.27
+     - extracted core and channels
    * - Voltage across the PMOS that feeds the header replica at +FS (V)
      - vhdr_headroom
      - at least 0.2
@@ -419,10 +419,10 @@ The figures of the table below come from the whole sign-off run of commit 464b82
    * - Header replica top above the ring tops at full scale (V)
      - header_margin
      - at least 0.08
-     - 0.3039
-     - 0.3961
-     - 0.1292
-     - extracted core
+     - 0.3431
+     - 0.4417
+     - 0.1632
+     - extracted core and channels
    * - Power-down current of both rails and the iref pin, logic excluded (nA)
      - sleep_current
      - at most 300
@@ -457,7 +457,7 @@ The figures of the table below come from the whole sign-off run of commit 464b82
      - 1.22
      - 1.22
      - 1.22
-     - extracted core
+     - extracted core and channels
    * - Rings that start latched or in common mode, of two (rings)
      - ring_start
      - 0
@@ -468,10 +468,10 @@ The figures of the table below come from the whole sign-off run of commit 464b82
    * - Tail current error when the first window opens (%)
      - tail_error
      - at most 0.5
-     - 0.1818
-     - 0.2041
-     - 0.2779
-     - extracted core
+     - 0.1838
+     - 0.1910
+     - 0.2881
+     - extracted core and channels
    * - Requests of the wake sequence that gave no code (codes)
      - missed_requests
      - 0
@@ -485,41 +485,41 @@ The figures of the table below come from the whole sign-off run of commit 464b82
      - 1.8
      - 1.71
      - 1.89
-     - extracted core
+     - extracted core and channels
    * - Largest ring or replica top, asleep, waking and converting (V)
      - ring_top_wake
      - at most 1.98
-     - 1.259
-     - 1.425
-     - 1.077
-     - extracted core
+     - 1.285
+     - 1.459
+     - 1.102
+     - extracted core and channels
    * - Largest code difference between the model and the transistors at five levels (LSB)
      - model_agreement
      - at most 2
      - 1
-     - 0
      - 1
+     - 0
      - model and extracted core
    * - Code span of a ramp of 4096 levels, -FS to +FS (codes)
      - model_span
      - at least 256
-     - 316
-     - 300
-     - 350
+     - 418
+     - 372
+     - 476
      - model
    * - Endpoint INL over a ramp of 4096 levels across full scale (LSB)
      - model_inl_full
      - at most 2
-     - 0.9228
-     - 0.8533
-     - 0.5955
+     - 0.7132
+     - 0.5956
+     - 0.6960
      - model
    * - SNDR of single conversions of a full-scale sine (dB)
      - model_sndr
      - at least 49.9
-     - 49.01
-     - 48.6
-     - 49.35
+     - 51.37
+     - 50.6
+     - 52.32
      - model
    * - Failures of the self-checking logic testbench around the model (failures)
      - logic_bench
@@ -575,7 +575,7 @@ The logic and flow rows have no process corner and are listed under tt.
 The logic testbench and the reset test simulate the RTL, and one flow run times the kit's slow and fast Liberty libraries itself.
 The flow's hold figure takes in the removal checks of the synchronised resets, so its worst path is a removal path (0.12 ns), and the hold slack of the data pins alone is 0.19 ns (printed as data_hold_slack_ns).
 
-The third harmonic at tt, -65.24 dBc, moved by at most 0.04 dB over halvings of the step and reltol, records of three to five periods and starts of the record moved by up to 300 ns, so the stretch target of -66 dBc is missed by 0.76 dB (Integration settings, Currents integrated over ring edges).
+The third harmonic at tt, -65.31 dBc, moved by at most 0.04 dB over halvings of the step and reltol, records of three to five periods and starts of the record moved by up to 300 ns, so the stretch target of -66 dBc is missed by 0.69 dB (Integration settings, Currents integrated over ring edges).
 
 Near zero the gain differs from the gain over a wider range, because the tap buffers' outputs fall later than they rise and the steps that a conversion counts come alternately long and short (failure note on uneven tap steps at small inputs).
 The small-input testbench of the same whole run makes single conversions at +/-0.3, +/-1.2, +/-3.2 and +/-16 mV, and the table gives the gain through each pair of opposite levels against the gain through +/-16 mV.
@@ -622,13 +622,13 @@ The drawn core is judged by its own sign-off run, ``signoff run signoff/vi_core.
      - ss_cold
      - ff_hot
      - Source
-   * - Input offset of the core without mismatch, loaded by its bias, headers and held rings (mV)
-     - offset_systematic
-     - -0.5 to 0.5
-     - 4.464e-08
-     - -4.592e-10
-     - -2.932e-09
-     - extracted core
+   * - Settling of the ring-top current difference to 0.1 % after a -FS to +FS step, header and fixed ring loads (ns)
+     - settling
+     - at most 160
+     - 42.4
+     - 41.4
+     - 45.9
+     - extracted core and channels
    * - DRC errors, the kit's KLayout deck and Magic's rules
      - check drc
      - 0
@@ -643,6 +643,117 @@ The drawn core is judged by its own sign-off run, ``signoff run signoff/vi_core.
      - n/a
      - n/a
      - layout
+
+
+The drawn ring channel is judged by its own sign-off run, ``signoff run signoff/ring_channel.toml``, described in Drawn ring channel.
+
+.. list-table:: Drawn ring channel
+   :header-rows: 1
+   :widths: 34 14 12 8 8 8 16
+
+   * - Figure
+     - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Ring frequency at the ring current of zero input, fed through a header (MHz)
+     - ring_frequency_mid
+     - 22 to 29
+     - 25.51
+     - 23.87
+     - 26.66
+     - extracted channel
+   * - DRC errors, the kit's KLayout deck and Magic's rules
+     - check drc
+     - 0
+     - 0
+     - n/a
+     - n/a
+     - layout
+   * - LVS against the schematic
+     - check lvs
+     - match
+     - match
+     - n/a
+     - n/a
+     - layout
+
+Energy per conversion
+---------------------
+
+The energy is the supply power of avdd, vdd and the iref pin, logic excluded, integrated over time.
+The window alone is the mid-scale window of the conversion testbench, from the rings' release to their hold (0.8 us).
+A conversion from sleep is read in the wake testbench at +FS, from the release of sleep to the hold that ends the first window, and takes in the wake-up with its boost (about 1.19 us).
+Both come from the whole run of commit 9be83c9.
+
+.. list-table:: Energy per conversion
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Window alone, mid-scale (pJ)
+     - 131
+     - 113
+     - 157
+     - extracted core and channels
+   * - One conversion from sleep, wake-up included, +FS (pJ)
+     - 220
+     - 180
+     - 271
+     - extracted core and channels
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so both figures below are estimates from .noise at fixed operating points (Noise estimates).
+The converter's noise is its output noise through the window's averaging response, referred to the input.
+The ring jitter is the noise of one held stage at its switching point over the running ring's slew, added as a random walk over the edges of a window, for both rings.
+They come from ``make noise`` on 2026-12-23 with the extracted core and channel, and are converted to LSB with the full-scale gain of the whole run of commit 9be83c9 (span over 400 mV).
+
+.. list-table:: Noise estimates from .noise
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Converter noise, referred to the input (uV rms)
+     - 49.8
+     - 52.0
+     - 49.2
+   * - Full-scale gain (LSB/mV)
+     - 1.040
+     - 0.925
+     - 1.190
+   * - Converter noise (LSB rms)
+     - 0.052
+     - 0.048
+     - 0.059
+   * - Ring jitter of both rings over a window (LSB rms)
+     - 0.012
+     - 0.009
+     - 0.017
+
+Both lie far below the quantization error of a single conversion (0.29 LSB rms).
+
+Whole-chain offset
+------------------
+
+Over ten fixed-seed mismatch samples at tt, a single conversion at zero input read a window phase with a sigma of 2.17 LSB, or 2.75 mV at the full-scale gain of that design (0.79 codes/mV), and its codes a sigma of 2.02 LSB (``make mismatch_offset``, Mismatch records, Offset at zero input).
+The record was made on 2026-12-23 on commit c8cee52, with the extracted core and the ring channels as schematics with estimated wire loads, before the channels were drawn and their stage changed, so it is stale for the present design.
+It takes in the V/I converter, the bias, the headers, the rings, the tap buffers and the logic, and it agrees with the converter's offset (2.38 mV, row vi_offset) and the ring pair's difference added in quadrature.
+
+Cancellation of the third harmonic
+----------------------------------
+
+The small pair of the converter lowers its third harmonic at 400 mVpp and 1 MHz by 9.26, 10.12 and 7.52 dB at tt, ss_cold and ff_hot (``make cancellation``, Third-order cancellation of the V/I converter).
+Without it the main pair alone reads -56.81, -58.88 and -53.97 dBc, against -66.08, -69.00 and -61.49 dBc with it, both on the schematic core so that the comparison variant can be patched.
+The record was made on 2026-12-23 on commit c8cee52, with the ring channels as schematics, before they were drawn and their stage changed.
 
 
 Plots
@@ -685,3 +796,8 @@ The script needs matplotlib, and the timing plot needs Icarus Verilog.
    :width: 100%
 
    The drawn V/I core, 132.5 um by 78.7 um, plotted by ``make layout_png`` (Drawn V/I core).
+
+.. figure:: ring_channel_layout.png
+   :width: 100%
+
+   The drawn ring channel, 73.1 um by 40.6 um, plotted by ``make layout_png`` (Drawn ring channel).

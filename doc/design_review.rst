@@ -162,7 +162,7 @@ The first whole circuit was read with its records, and single testbenches were r
 Review of the second and third landings
 ---------------------------------------
 
-The drawn core, the model, the logic, the testbenches and the records were read after every locked row had been met, the whole run was repeated in a fresh clone, and single testbenches were run at levels and corners outside the sign-off set. N6 and N7 are repaired together with the drawn ring channel, the next block to be drawn.
+The drawn core, the model, the logic, the testbenches and the records were read after every locked row had been met, the whole run was repeated in a fresh clone, and single testbenches were run at levels and corners outside the sign-off set. N6 and N7 were repaired together with the drawn ring channel.
 
 .. list-table::
    :header-rows: 1
@@ -201,13 +201,13 @@ The drawn core, the model, the logic, the testbenches and the records were read 
    * - N6
      - offset_systematic of the drawn core reads 4.5e-8 mV, which a capacitance-only extraction cannot move.
      - Minor
-     - Marked for the drawn ring channel: a row on vi_core alone that its parasitic capacitance moves replaces offset_systematic.
-     - Pending row vi_core_dynamic_row.
+     - offset_systematic and its testbench are replaced by the row settling: the time until the difference of the two ring-top currents stays within 0.1 % after a -FS to +FS step through the column model, with the core's header and fixed ring loads (each ring's slope resistance and held top capacitance from the drawn channel). The extraction moves it by 17 to 22 % against the schematic core. The limit of 160 ns is the 16 cycles of rest between two single windows.
+     - Row settling of signoff/vi_core.toml at every corner (Drawn V/I core).
    * - N7
      - The datasheet gives no input-referred noise, no energy per conversion and no whole-chain offset.
      - Minor
-     - Marked for the drawn ring channel: a .noise estimate of the converter and of one ring stage, the energy per conversion with and without the wake-up, and a mismatch run of the whole chain at zero input.
-     - Pending row datasheet_noise_energy_offset.
+     - The datasheet gives the converter's input-referred noise through the window and the rings' jitter, both estimates from .noise, the energy of the window alone and of one conversion from sleep at each corner, the whole chain's offset from a mismatch run of single conversions at zero input, and the third harmonic with and without the small pair.
+     - Energy figures printed by the conversion and wake testbenches in every whole run. ``make noise`` (Noise estimates), ``make mismatch_offset`` (Mismatch records) and ``make cancellation`` (Third-order cancellation of the V/I converter), each recorded with its run.
 
 Review of the fourth landing
 ----------------------------

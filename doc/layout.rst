@@ -189,19 +189,19 @@ Building and checking
 
 The settling testbench (benches/vi_core_settling.sp) holds the core's one row, because a capacitance-only extraction cannot move a DC figure and the settling after an input step depends on the capacitance of every node in the signal path.
 The core is biased by ideal sources at the voltages that the bias block gives it at each corner, and the inputs step from -FS to +FS (1 ns edges) through the column model (10 kohm, 200 fF).
-Each ring top is loaded by a linearised running ring (benches/ring_loads.inc): the ring's slope resistance at the ring current of zero input (15.4 kohm at tt) to the voltage that puts the top at its level there, beside the held ring's top capacitance and the 15 fF wire estimate.
+Each ring top is loaded by a linearised running ring (benches/ring_loads.inc): the ring's slope resistance at the ring current of zero input (14.3 kohm at tt, from the drawn channel fed through a header at the ring current and 1 uA either side) to the voltage that puts the top at its level there, beside the held ring's top capacitance and the 15 fF wire estimate.
 The figure is the time from the step until the difference of the two header currents last leaves a band of 0.1 % of its step around its final value.
 
 The row holds it to 160 ns.
 Single windows open at most every 96 cycles, so an input that changes as one window closes has 16 cycles (160 ns) to settle before the next opens, and 0.1 % of a full-scale step is about a third of an LSB.
-A resistor of the ring's top voltage over its current (104 kohm at tt) in place of the linearised ring makes the ring-top node about seven times slower and reads 265 ns at tt.
-With both rings running as transistors instead, the charge that the current difference lacks after the step, over the step of the current, came to 8.41 ns at tt against 8.33 ns with the linearised loads (extracted core, ring channels without their route estimates, trapezoidal at 0.05 ns, 2026-12-23).
+A resistor of the ring's top voltage over its current (103 kohm at tt) in place of the linearised ring makes the ring-top node about seven times slower, and with the loads of the former ring stage it read 265 ns at tt.
+With both rings of that stage running as transistors instead, the charge that the current difference lacks after the step, over the step of the current, came to 8.41 ns at tt against 8.33 ns with the linearised loads (extracted core, ring channels without their route estimates, trapezoidal at 0.05 ns, 2026-12-23).
 
 Results
 -------
 
-Figures from ``signoff run signoff/vi_core.toml -j 2`` on the working tree of 2026-12-23 (commit c8cee52 and the settling row), verdict SIGNOFF PASS, at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C) and ff_hot (3.6 V, 85 C).
-The schematic's figures come from ``signoff sim signoff/vi_core.toml vi_core_settling --schematic`` on the same tree.
+Figures from ``signoff run signoff/vi_core.toml`` in the whole run of commit 9be83c9, verdict SIGNOFF PASS, at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C) and ff_hot (3.6 V, 85 C).
+The schematic's figures come from ``signoff sim signoff/vi_core.toml vi_core_settling --schematic`` on 2026-12-23, with the ring loads of the former ring stage, and those loads gave 41.9, 40.5 and 47.6 ns on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -233,9 +233,9 @@ The schematic's figures come from ``signoff sim signoff/vi_core.toml vi_core_set
      -
    * - Settling to 0.1 % after a full-scale step, extracted (ns)
      - at most 160
-     - 41.9
-     - 40.5
-     - 47.6
+     - 42.4
+     - 41.4
+     - 45.9
    * - Settling to 0.1 % after a full-scale step, schematic (ns)
      -
      - 35.7
@@ -243,9 +243,9 @@ The schematic's figures come from ``signoff sim signoff/vi_core.toml vi_core_set
      - 39.7
    * - Step of the header current difference (uA)
      -
-     - 9.63
-     - 8.86
-     - 10.39
+     - 9.64
+     - 8.87
+     - 10.40
 
 The extraction lengthens the settling by 6 to 8 ns (17 to 22 %).
 Halving the maximum step of 0.1 ns twice, and a reltol of 1e-4, moved the figure by less than 0.01 ns at tt.
@@ -401,7 +401,7 @@ The extracted netlist is flat, so it holds no subcircuit that could be taken for
 
 The ring frequency testbench (benches/ring_channel_frequency.sp) feeds the channel as the converter does.
 An ideal source at the ring current of zero input drives a copy of the converter's header (nfet_g5v0d10v5, 22/0.5 um in 11 fingers), whose source is the ring top and whose gate is held at the bias block's vhdr.
-Both values are parameters of each corner, the current from ring_ua of the drawn core's offset testbench and vhdr from the bias block.
+Both values are parameters of each corner, read from an operating point of the drawn core with its bias and held rings (2026-12-23, present ring stage).
 
 .. list-table::
    :header-rows: 1
@@ -411,13 +411,13 @@ Both values are parameters of each corner, the current from ring_ua of the drawn
      - vhdr (V)
    * - tt
      - 8.61
-     - 2.27
+     - 2.30
    * - ss_cold
      - 8.47
-     - 2.56
+     - 2.595
    * - ff_hot
      - 8.77
-     - 1.83
+     - 1.855
 
 The ring is held for 200 ns and released, and the frequency is read over ten periods of tap 0 that start 1 us after the release.
 Each tap output carries 5 fF for its flip-flop input and route, which lie outside the channel.
@@ -426,7 +426,7 @@ Gear integration with a 0.2 ns maximum step agreed within 0.15 % with gear at 0.
 Results
 -------
 
-Figures from ``signoff run signoff/ring_channel.toml -j 3`` on the working tree of 2026-12-23 (commit c8cee52, the drawn channel and the ring stage without latch nfets), verdict SIGNOFF PASS.
+Figures from ``signoff run signoff/ring_channel.toml -j 3`` on the working tree of 2026-12-23 (commit c8cee52, the drawn channel and the ring stage without latch nfets, vhdr 2.27, 2.56 and 1.83 V), verdict SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1

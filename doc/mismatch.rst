@@ -5,7 +5,7 @@ The mismatch records are run outside CI by ``make mismatch``, from the configura
 It includes the sign-off configuration and adds rows with fixed-seed mismatch samples at tt.
 The samples draw device mismatch only (the kit's mismatch models), at the typical process, 1.8 V, 3.3 V and 27 C.
 
-Each record below names the design and testbench that it was run with. Except for the small-input record, none has been rerun since the tap buffers' output pull-up was narrowed (commit e9c4b40), nor since the testbenches moved to trapezoidal integration at 0.05 ns (Integration settings), the linearity measure to its ramped fit over three periods, the wake testbench to two codes, and the logic to clearing code and valid on sleep.
+Each record below names the design and testbench that it was run with. Except for the small-input record and the offset at zero input, none has been rerun since the tap buffers' output pull-up was narrowed (commit e9c4b40), nor since the testbenches moved to trapezoidal integration at 0.05 ns (Integration settings), the linearity measure to its ramped fit over three periods, the wake testbench to two codes, and the logic to clearing code and valid on sleep.
 The wake-up and linearity records are older still, made before the converged step, and they are stale for the present testbenches.
 
 Ring pair
@@ -190,3 +190,80 @@ Samples 1 and 5 hold the row, and samples 2, 3 and 4 miss it, the worst at 0.330
 In samples 1 and 2 every inner level departs to the same side, so most of their departure is a shift of the inner levels against the outer two and not a bend near zero.
 Each sample's offset moves the share of a step at which both rings end their windows, and the tap buffers' uneven steps (failure note on uneven tap steps at small inputs) read a different error at each share.
 The miss is listed with the row small_input in signoff/pending.
+
+Offset at zero input
+--------------------
+
+The testbench benches/offset_chain.sp holds both inputs at the 0.7 V common mode through the column model, wakes the macro at 50 ns and requests one single conversion at 1 us, after the bias has settled, as the conversion testbench's first request does.
+The logic runs through d_cosim, and the code is out at 1.84 us.
+The testbench prints the code and the window phase, ring A's phase less ring B's over the window, read from the tap crossings as the conversion and small-input testbenches read it.
+The phase is the offset of the whole chain (V/I converter, bias, headers, rings, tap buffers and logic) in LSB, without the quantization of the code.
+The configuration holds it over 10 samples (row offset_chain, sigma at most 3.3 LSB, which is the V/I offset limit of 3 mV at 0.79 codes/mV and the ring pair's 2.3 codes added in quadrature).
+
+The figures come from ``signoff sim sweeps/mismatch.toml offset_chain --corner tt -j 2``, the command of ``make mismatch_offset``, run on 2026-12-23 in an export of commit c8cee52 with this testbench and its row added.
+The V/I core is its extraction, and every other block is its transistor schematic with estimated wire loads.
+The ring channels were still schematics in that design, so the record does not include their extraction and is to be run again on the drawn channels.
+The run without mismatch was made the same way with ``--samples 0``.
+The ten samples took 508 to 608 s of ngspice time each, 5464 s in all, and the run without mismatch 627 s, two at a time beside other simulations.
+The offset in mV divides the phase by the code gain at tt, 0.79 codes/mV (a span of 316 codes over 400 mV in the whole run of commit 464b82c), and not by a gain that the testbench measures.
+
+.. list-table:: Whole-chain offset at zero input, single conversions, tt
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - Window phase (LSB)
+     - Offset (mV)
+   * - no mismatch
+     - 0
+     - +0.010
+     - +0.01
+   * - sample 1
+     - 0
+     - -0.013
+     - -0.02
+   * - sample 2
+     - 0
+     - +0.720
+     - +0.91
+   * - sample 3
+     - -1
+     - -1.664
+     - -2.11
+   * - sample 4
+     - 1
+     - +1.081
+     - +1.37
+   * - sample 5
+     - -2
+     - -1.844
+     - -2.33
+   * - sample 6
+     - -4
+     - -4.084
+     - -5.17
+   * - sample 7
+     - 3
+     - +2.874
+     - +3.64
+   * - sample 8
+     - -1
+     - -1.261
+     - -1.60
+   * - sample 9
+     - 1
+     - +0.892
+     - +1.13
+   * - sample 10
+     - 2
+     - +2.691
+     - +3.41
+
+The sigma of the window phase over the ten samples is 2.17 LSB, or 2.75 mV at 0.79 codes/mV, and the row is met.
+The sigma of the codes is 2.02 LSB, and the mean phase is -0.06 LSB.
+The V/I converter's own offset (2.377 mV over 50 samples in the whole run of commit 464b82c, 1.88 LSB) and the ring pair's 1.78 codes would add to 2.59 LSB in quadrature.
+Ten samples estimate a sigma to within about 24 % (one standard error), so the two agree.
+The gain near zero differs from sample to sample by a few per cent (0.763 to 0.801 LSB/mV through +/-16 mV in the small-input record), which moves the mV figures by as much.
+
+A sample draws the same seed in every testbench.
+In samples 1 to 5 of the small-input record, on the same circuit, the mean of the phases at +0.3 and -0.3 mV agrees with the phase at zero input here within 0.015 LSB, so the two testbenches read the same offsets.

@@ -264,8 +264,7 @@ Because ring B runs down as ring A runs up, the sum of the two phases changes li
 That is 1/12 only for c = 0.5 and 1/3 for c = 0, where both rings cross a whole step at the same input and every other code is missing.
 Over full scale the sum moves by about seven steps (the rings' even-order curvature), so c sweeps every value and the variance averages 1/6, twice that of an ideal quantizer of the same step.
 For a full-scale sine of amplitude A codes the quantization alone then gives an SNDR of 10 log10(3 A^2) dB, 48.7 dB at the 158 codes of tt.
-8 bits (49.9 dB) need A of at least 180 codes, a span of about 361 codes, where the extracted core gives 300 to 352 over the corners.
-The row model_sndr is therefore missed at every corner and stands in the pending list with its best figure.
+8 bits (49.9 dB) need A of at least 180 codes, a span of about 361 codes, where the design with schematic rings and estimated wire loads gave 300 to 352 over the corners and missed the row model_sndr at every corner.
 A wider span needs either a smaller degeneration in the drawn core or a higher ring gain.
 
 Attempts with a smaller degeneration were run on the model, with the converter as its transistor schematic (cells/vi_core.spice) in place of the extraction, the degeneration units shortened and every other block and ratio unchanged.
@@ -338,7 +337,12 @@ At 34 kohm the SNDR passes 8 bits at tt and ss_cold, but at ff_hot the third har
 A smaller degeneration alone therefore trades the model's SNDR against the third harmonic at ff_hot.
 Two attempts (40 and 34 kohm) are counted on the fit of the design before the tap buffers' output pfet was narrowed (commit e9c4b40), and neither meets the row at every corner. They were not rerun on the present fit.
 Reaching 8 bits at every corner needs the cross pair's ratios (p, q and x) tuned again at a lower degeneration, or a higher ring gain, and either one reopens the linearity, headroom and header rows that are closed at every corner today.
-The drawn core keeps 50 kohm, and the row stays open, not out of reach.
+The drawn core keeps 50 kohm.
+
+The route through a higher ring gain was taken with the drawn ring channel.
+Its first extraction lowered the ring gain by about a quarter, and the stage then lost its latch nfets and got shorter forward nfets (failure note on the ring gain lost to the drawn wiring), which raised the gain of the drawn ring above that of the former schematic with its estimated wire loads.
+The model refits by itself at each corner, and its rings' frequency gain (ring_a_f1, the slope of frequency over converter current at zero input) moved to 2.48, 2.39 and 2.63 MHz/uA at tt, ss_cold and ff_hot.
+The converter is unchanged, so the model's span follows the ring gain: it rose from 316, 300 and 350 codes (whole run of commit 464b82c) to 418, 372 and 476 codes, and model_sndr reads 51.37, 50.60 and 52.32 dB, so the row is met at every corner (whole run of commit 9be83c9).
 
 Records outside CI
 ------------------

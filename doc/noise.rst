@@ -56,7 +56,7 @@ Results
 
 The figures below come from ``make noise``, that is ``signoff sim sweeps/noise.toml vi_core_noise ring_jitter --corner tt,ss_cold,ff_hot -j 2``, run on 2026-12-23 with the working tree after commit c8cee52, which has the drawn ring channel and the ring stage without latch nfets, and with the extracted core and channel.
 Each converter run took 1.4 to 3.8 s of analysis time and each ring run 85 to 94 s.
-The full-scale gain is that of the whole run of commit 464b82c, before the drawn channel and the present ring stage, and the figures in LSB follow it until a whole run of the present design gives a new one.
+The full-scale gain is the span of the five levels over 400 mV in the whole run of commit 9be83c9, which has the drawn channels and the present ring stage.
 
 .. list-table:: Noise estimates from .noise, extracted core and ring channel
    :header-rows: 1
@@ -78,13 +78,13 @@ The full-scale gain is that of the whole run of commit 464b82c, before the drawn
      - 13.7
      - 15.7
    * - Full-scale gain (LSB/mV)
-     - 0.790
-     - 0.750
-     - 0.875
+     - 1.040
+     - 0.925
+     - 1.190
    * - Converter noise (LSB rms)
-     - 0.039
-     - 0.039
-     - 0.043
+     - 0.052
+     - 0.048
+     - 0.059
    * - Ring frequency at zero input (MHz)
      - 25.50
      - 23.88
@@ -114,4 +114,4 @@ The full-scale gain is that of the whole run of commit 464b82c, before the drawn
      - 0.009
      - 0.017
 
-Converter and rings together come to at most 0.05 LSB rms, far below the quantization error of a single conversion, which is uniform within one LSB (0.29 LSB rms).
+Converter and rings together come to at most 0.07 LSB rms, far below the quantization error of a single conversion, which is uniform within one LSB (0.29 LSB rms).

@@ -7,7 +7,7 @@ With both channels extracted, ring_frequency at tt read the faster and slower ri
 No placement of these devices could reach the estimate, so the stage was changed.
 
 Each ring node also carried the gate of a latch nfet at minimum width and 2.25 um length (0.95 um2, more than half of the node's gate area).
-A study on the ring alone, with 7.5 fF on every node and the ring current stepped from 6.2 to 11 uA through a header, compared the ring gain of five stages at tt.
+A study on the ring alone, with 7.5 fF on every node and the ring current stepped from 6.2 to 11 uA through a header, compared the ring gain of five stages at tt (plain ngspice runs of a scratch deck with the kit's models, 2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -33,5 +33,5 @@ A study on the ring alone, with 7.5 fF on every node and the ring current steppe
 
 The last was adopted: the two halves are coupled by the latch pfets alone, and the shorter forward nfets pull down against them.
 At ss_cold the same stage gave 2.26 MHz/uA against 2.00 without the shorter nfets.
-The node capacitance fell to about 6.2 fF with the latch nfets gone.
-With both channels extracted, ring_frequency reads 31.3, 28.9 and 33.3 MHz for the faster ring at full scale at tt, ss_cold and ff_hot, and the channel alone runs at 25.5, 23.9 and 26.7 MHz at the mid-scale current (signoff run of signoff/ring_channel.toml, 2026-12-23).
+The drawn node capacitance fell to about 6.2 fF with the latch nfets gone (Drawn ring channel).
+With both channels extracted, ring_frequency read 31.3, 28.9 and 33.3 MHz for the faster ring at full scale at tt, ss_cold and ff_hot (signoff sim at each corner, 2026-12-23), and the channel alone runs at 25.5, 23.9 and 26.7 MHz at the mid-scale current (signoff run of signoff/ring_channel.toml, 2026-12-23).
