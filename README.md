@@ -163,7 +163,7 @@ The logic testbench took about 48 s and the flow about 150 s of wall time in the
 
 Every item below stands in `signoff/pending`, which `make test` prints, so the verdict of a whole run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-- The small-input testbench reads a largest departure of 0.293 LSB at ss_cold against the 0.25 LSB that the project holds it to (signoff sim at ss_cold on this design, 2026-12-23; tt and ff_hot were still running in the whole run when this was written). It is not the rings pulling each other, which read at most 0.095 LSB at the ring nodes with the former schematic rings, but the tap buffers: their output falls later than it rises, so the steps that the logic counts come alternately long and short. Three recorded attempts (output cascodes, own header gate feeds, the output pfet at minimum width, adopted) leave it open, and a tap buffer that takes both output edges from a falling drain is the fix at the cause (failure note "Uneven tap steps at small inputs").
+- The small-input testbench reads a largest departure of 0.65 LSB at tt in the whole run of commit 9be83c9, where the design before the ring stage change read 0.086 LSB, so the stage without latch nfets has made small inputs worse and the row, met at tt before, is missed there. It reads 0.293 LSB at ss_cold (signoff sim, 2026-12-23) against the 0.25 LSB that the project holds it to. The cause at tt is not yet traced. It is not the rings pulling each other, which read at most 0.095 LSB at the ring nodes with the former schematic rings, but the tap buffers: their output falls later than it rises, so the steps that the logic counts come alternately long and short. Three recorded attempts (output cascodes, own header gate feeds, the output pfet at minimum width, adopted) leave it open, and a tap buffer that takes both output edges from a falling drain is the fix at the cause (failure note "Uneven tap steps at small inputs").
 - The records outside CI (crossings, mismatch, ring gain, supply grid, whole-chain offset and cancellation) were all made before the ring channels were drawn and their stage changed, so every one is stale. The crossings of the small-input and conversion testbenches and the ring pair record were started on the drawn channels and stopped unfinished, to leave the machine to the whole run.
 - Over five mismatch samples of the wake testbench at tt, the tail current was 0.94 to 4.54 % from its settled value when the first window opened (0.11 % without mismatch in that record, 0.18 % in the whole run of commit 1287e72), because the boost diode units settle on their own mismatched level. The record was made on 2026-12-22 on an earlier design and has not been rerun (Mismatch records).
 - The stretch third harmonic at tt (-66 dBc) is missed by 0.69 dB on the extracted core (-65.31 dBc, within 0.04 dB over halvings of step and reltol and over the record's start). The static third order of the converter is at its null for the present ratios.
