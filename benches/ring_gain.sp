@@ -18,6 +18,19 @@ ven en 0 {vdd}
 
 xchan top 0 vdd en run hold tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 ring_channel
 
+* flip-flop input and route on each tap, outside the channel, as in the top netlist
+cff0 tap0 0 5f
+cff1 tap1 0 5f
+cff2 tap2 0 5f
+cff3 tap3 0 5f
+cff4 tap4 0 5f
+cff5 tap5 0 5f
+cff6 tap6 0 5f
+cff7 tap7 0 5f
+cff8 tap8 0 5f
+cff9 tap9 0 5f
+cff10 tap10 0 5f
+
 * one sleeping tap buffer, inputs at vss as in sleep
 * The 22 buffers of both rings are identical at this bias, so their leakage is 22 times this one.
 vdd_sleep vdd_sleep 0 {vdd}

@@ -363,10 +363,10 @@ The figures of the table below come from the whole sign-off run of commit 9be83c
    * - Largest departure of the window phase at +/-0.3, +/-1.2 and +/-3.2 mV from the line through -16 and +16 mV (LSB)
      - small_input
      - at most 0.25
-     - 0.0861
-     - 0.3172
-     - 0.0422
-     - extracted core
+     - 0.6495
+     - 0.2926
+     - 0.3594
+     - extracted core and channels
    * - Voltage across the main tail and its cascode at +FS (V)
      - tail_headroom
      - at least 0.75
@@ -577,11 +577,11 @@ The flow's hold figure takes in the removal checks of the synchronised resets, s
 
 The third harmonic at tt, -65.31 dBc, moved by at most 0.04 dB over halvings of the step and reltol, records of three to five periods and starts of the record moved by up to 300 ns, so the stretch target of -66 dBc is missed by 0.69 dB (Integration settings, Currents integrated over ring edges).
 
-Near zero the gain differs from the gain over a wider range, because the tap buffers' outputs fall later than they rise and the steps that a conversion counts come alternately long and short (failure note on uneven tap steps at small inputs).
+Near zero the gain differs from the gain over a wider range, because the tap buffers' outputs fall later than they rise and the steps that a conversion counts come alternately long and short (failure note on uneven tap steps at small inputs). With the drawn channels the fall lags the rise by more than a step at tt, and the row small_input is missed at every corner and stays open.
 The small-input testbench of the same whole run makes single conversions at +/-0.3, +/-1.2, +/-3.2 and +/-16 mV, and the table gives the gain through each pair of opposite levels against the gain through +/-16 mV.
 The full-scale gain is the span of the five levels over 400 mV.
 
-.. list-table:: Gain near zero, whole run of commit 464b82c
+.. list-table:: Gain near zero, whole run of commit 9be83c9
    :header-rows: 1
 
    * - Figure
@@ -589,25 +589,25 @@ The full-scale gain is the span of the five levels over 400 mV.
      - ss_cold
      - ff_hot
    * - Full-scale gain, span over 400 mV (LSB/mV)
-     - 0.790
-     - 0.750
-     - 0.875
+     - 1.040
+     - 0.925
+     - 1.190
    * - Gain through +/-16 mV (LSB/mV)
-     - 0.798
-     - 0.737
-     - 0.883
+     - 1.053
+     - 0.914
+     - 1.199
    * - Gain through +/-0.3 mV against the gain through +/-16 mV
-     - 1.221
-     - 1.573
-     - 1.028
+     - 3.055
+     - 0.930
+     - 0.568
    * - Gain through +/-1.2 mV against it
-     - 1.090
-     - 1.353
-     - 0.972
+     - 1.231
+     - 0.927
+     - 0.901
    * - Gain through +/-3.2 mV against it
-     - 0.976
-     - 0.970
-     - 0.985
+     - 0.825
+     - 0.900
+     - 0.929
 
 The drawn core is judged by its own sign-off run, ``signoff run signoff/vi_core.toml``, described in Drawn V/I core.
 
@@ -747,6 +747,7 @@ Whole-chain offset
 Over ten fixed-seed mismatch samples at tt, a single conversion at zero input read a window phase with a sigma of 2.17 LSB, or 2.75 mV at the full-scale gain of that design (0.79 codes/mV), and its codes a sigma of 2.02 LSB (``make mismatch_offset``, Mismatch records, Offset at zero input).
 The record was made on 2026-12-23 on commit c8cee52, with the extracted core and the ring channels as schematics with estimated wire loads, before the channels were drawn and their stage changed, so it is stale for the present design.
 It takes in the V/I converter, the bias, the headers, the rings, the tap buffers and the logic, and it agrees with the converter's offset (2.38 mV, row vi_offset) and the ring pair's difference added in quadrature.
+The ring pair record on the drawn channels reads a difference sigma of 7.77 codes at tt (Mismatch records, Ring pair), against 1.78 codes with the former stage, so the present design's whole-chain offset is larger than this record's, about 7.9 mV if the two add in quadrature as they did before; it has not been measured.
 
 Cancellation of the third harmonic
 ----------------------------------

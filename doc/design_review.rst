@@ -127,7 +127,7 @@ The first whole circuit was read with its records, and single testbenches were r
      - vhdr came from a diode stand-in that left 86 mV above the faster ring's top at ff_hot and +FS, and no row watched that margin.
      - Serious
      - The stand-in is replaced by one ring stage with each inverter tied input to output, at 1 uA through the replica header finger. ring_frequency prints header_margin_v, the replica top less each ring top at full scale. With 50 mV left at ff_hot (replica feed at a quarter of its current) the faster ring already ran 0.55 % slow, so the bound of 80 mV keeps clear of the point where the header starts to starve the ring, with about 50 mV left for replica-to-header mismatch, which is not simulated.
-     - Row header_margin (at least 0.08 V, every corner) and the planted fault circuit_replica_feed, which it catches.
+     - Row header_margin (at least 0.08 V, every corner) and the planted fault circuit_replica_feed, which it caught until the ring stage lost its latch nfets. Since then the fault leaves 0.084 V at ff_hot (whole run of commit 9be83c9), and it stands in the pending list as a miss.
    * - L5
      - The repeated -FS conversion read -199 after -200 at ff_hot, and an integer code could not show how large the memory was.
      - Serious
@@ -197,7 +197,7 @@ The drawn core, the model, the logic, the testbenches and the records were read 
      - The whole run took 50 minutes on eight cores against the specification's aim of 30, and the model's planted fault reran the transistor reference at every corner.
      - Serious
      - The fault circuit_ring_load now fails model_span of the short testbench model_fullcode, which fits the model and runs its ramp and sine without the transistor reference. The testbench model keeps model_agreement. The miss of the 30-minute aim is stated in the README and in signoff/pending.
-     - The CPU time of the whole run of commit c8b1b78 (360 CPU-minutes, missed against 230), and the pending rows ci_time_aim and ci_cpu_budget.
+     - The CPU time of the whole run of commit c8b1b78 (360 CPU-minutes, missed against 230), and the pending rows ci_time_aim and ci_cpu_budget. Both were met in the whole run of commit 464b82c and are missed again with both ring channels extracted (96.4 minutes and 547.8 CPU-minutes in the project's CI of commit 76af739), so both rows stand again.
    * - N6
      - offset_systematic of the drawn core reads 4.5e-8 mV, which a capacitance-only extraction cannot move.
      - Minor

@@ -5,44 +5,50 @@ The mismatch records are run outside CI by ``make mismatch``, from the configura
 It includes the sign-off configuration and adds rows with fixed-seed mismatch samples at tt.
 The samples draw device mismatch only (the kit's mismatch models), at the typical process, 1.8 V, 3.3 V and 27 C.
 
-Each record below names the design and testbench that it was run with. Except for the small-input record and the offset at zero input, none has been rerun since the tap buffers' output pull-up was narrowed (commit e9c4b40), nor since the testbenches moved to trapezoidal integration at 0.05 ns (Integration settings), the linearity measure to its ramped fit over three periods, the wake testbench to two codes, and the logic to clearing code and valid on sleep.
+Each record below names the design and testbench that it was run with. Except for the ring pair, the small-input record and the offset at zero input, none has been rerun since the tap buffers' output pull-up was narrowed (commit e9c4b40), nor since the testbenches moved to trapezoidal integration at 0.05 ns (Integration settings), the linearity measure to its ramped fit over three periods, the wake testbench to two codes, and the logic to clearing code and valid on sleep.
 The wake-up and linearity records are older still, made before the converged step, and they are stale for the present testbenches.
 
 Ring pair
 ---------
 
-The testbench benches/ring_pair_mismatch.sp contains two ring_channel instances, each ring with its 11 tap buffers, the ring node loads and the tap output loads.
-Both ring tops are fed 8.5 uA, the ring current at zero input, from two ideal current sources, so the difference is the rings' and buffers' own.
+The testbench benches/ring_pair_mismatch.sp contains two ring_channel instances, each ring with its 11 tap buffers, and 5 fF on every tap for the flip-flop input and its route, as in the top netlist.
+Both ring tops are fed 8.5 uA, near the ring current at zero input, from two ideal current sources, so the difference is the rings' and buffers' own.
 The rings are held for 100 ns and released together, and each frequency is taken from 12 periods of tap0 that start 500 ns after release.
 The code difference is 17.6 codes per MHz, the gain of one 0.8 us window.
 
-The figures come from ``signoff sim sweeps/mismatch.toml ring_pair_mismatch --corner tt -j 1`` with the maximum time step of 0.05 ns, run on 2026-12-22 with the testbench of commit c8b1b78 over 20 samples (3691 s of wall time for the 20 single-thread runs, which shared eight cores with up to eleven other simulations).
-The earlier record at a step of 0.1 ns read the same ranges within 0.01 MHz and a sigma of 1.77 codes. The frequency differences of the samples, up to about 1 %, lie far outside the range where the numerical lock acts (failure note on the ring lock).
+The figures come from ``make mismatch_rings SWEEP_JOBS=4`` (``signoff sim sweeps/mismatch.toml ring_pair_mismatch --corner tt -j 4``), run on 2026-12-23 on the design of commit 9be83c9, with both channels as their extraction and the tap loads added to the testbench, over 20 samples, gear at a maximum step of 0.05 ns.
+The same 20 samples were run with ``--schematic``, where each channel is its schematic without wire loads and the rings run near 48.5 MHz, to tell the stage from its wiring.
 
-.. list-table:: Ring pair at 8.5 uA, 20 mismatch samples, tt
+.. list-table:: Ring pair at 8.5 uA, 20 mismatch samples, tt, present ring stage
    :header-rows: 1
 
    * - Figure
-     - Range over samples
+     - Extracted channels: range
      - Sigma
+     - Schematic channels: sigma
    * - Frequency of ring A (MHz)
-     - 20.54 to 20.82
-     - 0.074
+     - 24.28 to 25.49
+     - 0.305
+     - 0.448
    * - Frequency of ring B (MHz)
-     - 20.55 to 20.81
-     - 0.069
+     - 23.96 to 25.28
+     - 0.346
+     - 0.596
    * - Difference A - B (MHz)
-     - -0.189 to +0.187
-     - 0.101
+     - -0.511 to +0.941
+     - 0.441
+     - 0.854
    * - Difference A - B (codes)
-     - -3.32 to +3.29
-     - 1.78
+     - -8.99 to +16.55
+     - 7.77
+     - 15.03
 
-The row ring_pair_difference holds the sigma to 2.3 codes, which is the specification's 3 mV offset sigma of the V/I converter at the typical gain of about 0.79 codes/mV (a span of 315 codes over 400 mV, from the ring gain record), rounded down.
-It is met at 1.78 codes.
-The ring difference adds to the converter's offset as a code offset at zero input, about 2.25 mV referred to the input.
-With the converter's 2.31 mV the two add to about 3.2 mV in quadrature.
-The specification's offset row states the V/I converter alone, so the sum is recorded here and not judged.
+The row ring_pair_difference holds the sigma to 2.3 codes, and it is missed at 7.77 codes.
+The difference is 1.77 % of the frequency as extracted and 1.76 % on the schematic, so the wiring does not cause it: the ring stage does.
+The earlier record, made on 2026-12-22 with the testbench of commit c8b1b78 on the former stage (forward nfets 0.42/0.75 and latch nfets 0.42/2.25, schematic channels with estimated wire loads), read a difference sigma of 0.101 MHz at 20.7 MHz, 0.49 %, or 1.78 codes.
+The present stage has no latch nfets and forward nfets of 0.42/0.5, adopted to win back the ring gain that the drawn wiring took (failure note on the ring gain lost to the drawn wiring), and its frequency spread between two rings is 3.6 times that of the former stage.
+At the present gain of 1.04 codes/mV at tt, 7.77 codes stand for about 7.5 mV at the input, against the V/I converter's own 2.38 mV (row vi_offset); the specification's offset row states the converter alone, so no row of the sign-off fails, and the miss is listed in signoff/pending.
+Which of the stage's devices carries the spread has not been separated.
 
 V/I linearity
 -------------

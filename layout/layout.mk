@@ -8,7 +8,7 @@ layout: build/layout/vi_core.gds build/layout/ring_channel.gds
 
 # magic exits 0 when a sourced script fails, and the kit's via procedures only
 # print their complaints, so the script runs under catch and the log is searched
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout
 	rm -f $@
 	echo 'if {[catch {source layout/$*.tcl} message]} {puts stderr "$*.tcl: $$message"; exit 1}' \

@@ -1,5 +1,11 @@
 # sourced by the layout rule of layout/layout.mk, from the project's root
 
+source layout/common.tcl
+
+# widths of hwire and vwire when none is given
+set hwire_width 0.26
+set vwire_width 0.23
+
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
 # stages 0 to 5 run east in the lower row, 6 to 10 west in the upper row, which is the
@@ -14,14 +20,6 @@ set east_edge [expr {$row_width + 4.0}]
 set track_pitch 0.46
 set stub_width 0.23
 set vertical_width 0.33
-
-proc on_grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc um {value} {
-    return "[on_grid $value]um"
-}
 
 # everything below the frame procedures is drawn in the coordinates of a slot, which the
 # frame turns into the cell's
@@ -61,18 +59,6 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc hwire {layer y x0 x1 {width 0.26}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] \
-        [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y0 y1 {width 0.23}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] \
-        [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
-}
-
 # metal1 long in y, to land on a vertical stub, and metal2 long in x, along a track
 proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -104,25 +90,6 @@ proc tag {name layer x y {port 0}} {
     if {$port > 0} {
         port make $port
     }
-}
-
-# place a generated device with its abutment box's lower left corner at x y, in the cell's coordinates
-proc device {name generator x y parameters {orientation 0}} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$generator $name {*}$parameters
-    select cell $name
-    if {$orientation != 0} {
-        clockwise $orientation
-    }
-    set abutment [instance list abutment $name]
-    set dx [expr {$x - [magic::i2u [lindex $abutment 0]]}]
-    set dy [expr {$y - [magic::i2u [lindex $abutment 1]]}]
-    select cell $name
-    if {$dx >= 0} {move e [um $dx]} else {move w [um [expr {-$dx}]]}
-    if {$dy >= 0} {move n [um $dy]} else {move s [um [expr {-$dy}]]}
-    set abutment [instance list abutment $name]
-    select clear
-    return [lmap value $abutment {magic::i2u $value}]
 }
 
 proc check_size {abutment width height what} {

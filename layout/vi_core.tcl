@@ -1,5 +1,11 @@
 # sourced by the layout rule of layout/layout.mk, from the project's root
 
+source layout/common.tcl
+
+# widths of hwire and vwire when none is given
+set hwire_width 0.3
+set vwire_width 0.3
+
 # ratios of the converter
 set small_finger_width 7.5
 set small_fingers 2
@@ -19,30 +25,10 @@ set gate_contact(pfet) 0.32
 set gate_contact(nfet) 0.275
 set top_without_contact 0.655
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc um {value} {
-    return "[on_grid $value]um"
-}
-
 proc rect {layer x0 y0 x1 y1} {
     box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
         [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
     paint $layer
-}
-
-proc hwire {layer y x0 x1 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] \
-        [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y0 y1 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] \
-        [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
 }
 
 proc via1 {x y} {
@@ -66,25 +52,6 @@ proc tag {name layer x y {port 0}} {
     if {$port > 0} {
         port make $port
     }
-}
-
-# place a generated device with its abutment box's lower left corner at x y
-proc device {name generator x y parameters {orientation 0}} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$generator $name {*}$parameters
-    select cell $name
-    if {$orientation != 0} {
-        clockwise $orientation
-    }
-    set abutment [instance list abutment $name]
-    set dx [expr {$x - [magic::i2u [lindex $abutment 0]]}]
-    set dy [expr {$y - [magic::i2u [lindex $abutment 1]]}]
-    select cell $name
-    if {$dx >= 0} {move e [um $dx]} else {move w [um [expr {-$dx}]]}
-    if {$dy >= 0} {move n [um $dy]} else {move s [um [expr {-$dy}]]}
-    set abutment [instance list abutment $name]
-    select clear
-    return [lmap value $abutment {magic::i2u $value}]
 }
 
 # columns of a device drawn with shared diffusion, west to east

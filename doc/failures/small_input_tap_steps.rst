@@ -145,3 +145,98 @@ The cascodes (pfet_g5v0d10v5 4/0.5 um, n-well on the source) kept 0.19 V across 
 The first two cut real paths between the rings and were not adopted, because they move no departure and the cascodes would cost a redrawn core. The third is adopted. The row stays open at ss_cold (pending).
 
 Sizing alone cannot even the two edges at every corner, because an nfet sets one and a limiting pfet the other, and their ratio moves with the process corner and temperature. The fix at the cause is a tap buffer whose output takes both edges from a falling drain, for example by deriving the output from both drains with the slow edge out of the timing path. That tap buffer belongs with the drawn ring channel.
+
+With the drawn channels
+-----------------------
+
+With both channels drawn and the ring stage without latch nfets, the whole run of commit 9be83c9 read departures of 0.65 LSB at tt, where the former stage read 0.086 LSB, with the gain through +/-0.3 mV 3.05 times the gain through +/-16 mV.
+
+A study of 2026-12-23 ran the extracted channel alone, fed as in the ring_channel_frequency testbench at each corner's mid-scale ring current (8.61, 8.47 and 8.77 uA), with trapezoidal integration at a maximum step of 0.05 ns, and read every ring node and tap from 1.2 to 1.6 us. Variants were made by editing the tap buffers' devices in a copy of the extracted netlist. The figures are single runs, one thread each.
+
+The ring nodes' differential crossings stay even: a step that begins with a rising crossing differs from one that begins with a falling crossing by -0.095, -0.060 and -0.091 of the mean step (1.78, 1.90 and 1.71 ns) at tt, ss_cold and ff_hot. The tap buffers undo that.
+
+At tt the input pair does not switch where p and n cross, at about 0.43 V, because there both input nfets are below their threshold with the tail on vss through the footer. drain_p starts to fall only when p reaches about 0.77 V, so each tap is a threshold detector on its rising ring node. Its output rises about 1.3 ns after the crossing, when drain_p falls. It falls about 3.6 ns after the opposite crossing, when drain_p has risen through its limiter to the output inverter's threshold. The difference of 2.2 ns is more than a step, so the tap edges leave the ring's order.
+
+Each row gives the tap output's falling delay less its rising delay, from the ring node crossings, averaged over the 11 taps. The last column is ff_hot at a ring current of 5.5 uA, chosen below the slower ring's current at full scale, where the ring top is lowest (about 0.73 V).
+
+.. list-table:: Tap buffer variants on the extracted channel, falling delay less rising delay (ns)
+   :header-rows: 1
+
+   * - Tap buffer
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot, 5.5 uA
+   * - As drawn (limiters 0.42/4)
+     - 2.21
+     - 3.59
+     - 1.38
+     - 1.21
+   * - Limiters 0.42/1
+     - 0.68
+     - 1.15
+     - 0.36
+     -
+   * - Limiters 0.42/0.5
+     - 0.32
+     - 0.62
+     - 0.07
+     -
+   * - Limiters 0.42/0.35
+     - 0.21
+     - 0.44
+     - -0.05
+     -
+   * - Limiters 0.84/0.5
+     - 0.09
+     - 0.28
+     - -0.18
+     - taps miss edges (mean delays near 19 ns)
+   * - Input pair nfet_01v8_lvt, limiters 0.42/4
+     - 2.24
+     - 3.59
+     - 1.41
+     - 1.33
+   * - Input pair nfet_01v8_lvt, limiters 0.42/1
+     - 0.75
+     - 1.19
+     - 0.47
+     - 0.41
+   * - Input pair nfet_01v8_lvt, limiters 0.84/0.5
+     - 0.19
+     - 0.33
+     - 0.15, with 0.68 ns spread over the taps
+     - taps miss edges
+   * - Output from a NAND set-reset latch, set by drain_p and reset by drain_n
+     - 2.35
+     - 3.73
+     - 1.55
+     -
+
+The NAND latch is no cure, because its reset also waits for drain_p to rise: a set-reset latch releases only when its other input has returned. Stronger limiters even the edges at tt and ss_cold, but the same limiters hold the load against an input pair whose gate reaches only about 0.73 V at ff_hot and the lowest ring current, and there the taps miss edges. The low-threshold input pair moves both limits together. No size of this tap buffer clears both ends, so none of these variants was adopted or drawn.
+
+A tap buffer whose output takes both edges from one kind of drain edge is even by the comparator's own symmetry. Since each transition is a fast fall of one drain followed by a slow rise of the other, a set-reset latch set by drain_n high and reset by drain_p high never sees both inputs high, and both output edges follow a drain's rise through its limiter. The study's last variant replaces the output inverter by two cross-coupled NOR gates, out = NOR(drain_p, outb) and outb = NOR(drain_n, out), and adds a pull-up on drain_n in sleep, so that no gate floats when the footer is off. The NOR pfets are 0.84/0.22 in series, and the nfets 0.42/0.15 except the one that drain_p drives on out, 1.26/0.15, which makes up for the extra gate on the rising output.
+
+.. list-table:: NOR latch output on the extracted channel, falling delay less rising delay (ns)
+   :header-rows: 1
+
+   * - Tap buffer
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot, 5.5 uA
+     - ss_cold, 12 uA
+   * - NOR latch, every nfet 0.42/0.15
+     - 0.30
+     - 0.44
+     - 0.24
+     - 0.16
+     - 0.55
+   * - NOR latch, drain_p's nfet on out 1.26/0.15
+     - 0.16
+     - 0.13
+     - 0.16
+     -
+     -
+
+Both edges now come about 3.7 ns after the crossings at tt (5.3 ns at ss_cold, 2.8 ns at ff_hot), later than before, and nearly the same for both: the falling delay exceeds the rising one by 0.13 to 0.16 ns, against 1.4 to 3.6 ns as drawn, so a step that begins with a rising tap is 0.08 of a mean step longer than one that begins with a falling tap at every corner, and the taps still switch at the lowest ring top at ff_hot. A common delay only moves each ring's window end by the same few ns. The variant costs seven devices a tap. It is a study on an edited copy of the extracted netlist, with estimated loads of 1 fF on outb and 0.5 fF on drain_n. It is not drawn, its effect on the small-input testbench has not been simulated, and the row small_input stays open (pending) until the tap slots of the channel are redrawn with it.

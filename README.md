@@ -39,7 +39,7 @@ A single conversion starts from held rings. ring_run rises on the edge that take
 
 ## Results
 
-All figures below are from the whole sign-off run of commit 9be83c9, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-23 (`signoff run` on signoff/biltick.toml, signoff/ring_channel.toml and signoff/vi_core.toml, more than 80 minutes and (not yet measured) CPU-minutes on 8 cores, user and system time of `.ci/run`; verdicts not reached when this was written, since the small-input testbenches, the planted faults and the drawn blocks' own runs were still running; the figures below come from the testbenches that had finished, and those of the drawn blocks from their own runs of the same design). Every testbench that reads ring phases or ring-edge currents integrates trapezoidally at a maximum step of 0.05 ns, and the power-down testbench with gear at 8 ns (Integration settings, in doc/). In every transistor testbench the V/I core and both ring channels are their extracted layouts (parasitic capacitance only), listed as "extracted core and channels", and the bias, the level shifters and the logic's output buffers are transistor schematics with estimated wire loads between the blocks; signoff's own tables label such a mixed netlist "schematic". The model rows come from the real-number model, fitted at each corner to block simulations of that corner. Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C). The datasheet (doc/datasheet.rst) gives the same figures with the operating modes, timing and plots.
+All figures below are from the whole sign-off run of commit 9be83c9, made by `.ci/run` in a clean clone with an empty HOME on this machine on 2026-12-23, unless a row names another run. That run finished every testbench of signoff/biltick.toml and was stopped during its planted faults; the drawn blocks' figures come from their own runs (`signoff run` on signoff/ring_channel.toml and signoff/vi_core.toml, both SIGNOFF PASS) of the same design. The project's CI ran the same design at commit 76af739: signoff/biltick.toml ended SIGNOFF FAIL, because the planted fault circuit_replica_feed no longer fails its row, after 96.4 minutes and 547.8 CPU-minutes (user and system time of `.ci/run`); make stopped there, so the drawn blocks' own runs did not run in it. Every testbench that reads ring phases or ring-edge currents integrates trapezoidally at a maximum step of 0.05 ns, and the power-down testbench with gear at 8 ns (Integration settings, in doc/). In every transistor testbench the V/I core and both ring channels are their extracted layouts (parasitic capacitance only), listed as "extracted core and channels", and the bias, the level shifters and the logic's output buffers are transistor schematics with estimated wire loads between the blocks; signoff's own tables label such a mixed netlist "schematic". The model rows come from the real-number model, fitted at each corner to block simulations of that corner. Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.71 V, 3.0 V, 0 C) and ff_hot (1.89 V, 3.6 V, 85 C). The datasheet (doc/datasheet.rst) gives the same figures with the operating modes, timing and plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -58,8 +58,8 @@ All figures below are from the whole sign-off run of commit 9be83c9, made by `.c
 | Requests of the wake sequence without a code | 0 | 0 | 0 | 0 | extracted core and channels | met |
 | Highest ring frequency at full scale (MHz) | below 50 | 31.3 | 28.9 | 33.3 | extracted core and channels | met |
 | Repeated single conversion (codes) | 0 | 0 | 0 | 0 | extracted core and channels | met |
-| Largest departure at small inputs of both signs from the line through +/-16 mV (LSB) | at most 0.25 | 0.086 | 0.317 | 0.042 | extracted core and channels | missed at ss_cold, pending |
-| Gain through +/-0.3 mV against the gain through +/-16 mV | | 1.22 | 1.57 | 1.03 | extracted core and channels | |
+| Largest departure at small inputs of both signs from the line through +/-16 mV (LSB) | at most 0.25 | 0.6495 | 0.2926 | 0.3594 | extracted core and channels | missed at every corner, pending |
+| Gain through +/-0.3 mV against the gain through +/-16 mV | | 3.05 | 0.93 | 0.57 | extracted core and channels | |
 | Repeated single conversion, phase (LSB) | at most 0.05 | 0.0005 | 0.0039 | 0.0045 | extracted core and channels | met |
 | Tail and cascode headroom at +FS (V) | at least 0.75 | 1.45 | 1.06 | 1.89 | extracted core and channels | met |
 | Header replica feed headroom at +FS (V) | at least 0.2 | 1.03 | 0.44 | 1.77 | extracted core and channels | met |
@@ -103,7 +103,7 @@ The ring channel, one 11-stage ring with its hold switches and 11 tap buffers, i
 
 ## Real-number model, logic testbench and flow
 
-`model/biltick_model.sv` models the converter, header, sinks, rings and tap buffers with real numbers and drives the real biltick_ctrl through its 22 taps. Its parameters are fitted at each corner to a DC transfer of the extracted converter and to the rings released at six fit levels, which lie between and beyond the five levels of the conversion testbench and never at them. The signoff bench `conversion` simulates the whole transistor circuit once a corner, fits the model at the same corner, compares the model's codes with the five transistor codes and runs the model's ramp and sine for its full-code linearity and SNDR. The bench `model_fullcode` runs the same fit and the ramp and sine alone at tt, as the short target of the model's planted fault (Real-number model, in doc/). `make model` builds the model's Verilator testbench once for every run. The bench `logic` runs a self-checking Verilator testbench of biltick_ctrl around the model and an Icarus reset test, and the bench `flow` runs the stock OpenROAD flow on biltick_ctrl for sky130hd and reads its slack and routing reports. Five planted faults (`tests/faults/`) are each caught in the whole run: a header replica feed drawn at a quarter width (row header_margin), 25 fF added from the top netlist to every ring node of both drawn channels (row model_span_typical, so its run needs only the bench model_fullcode at tt), a window one cycle short (row logic_bench), a header finger whose source the ra line of the drawn core no longer reaches (LVS of vi_core), and a ring stage's drain via left out of the drawn channel (LVS of ring_channel).
+`model/biltick_model.sv` models the converter, header, sinks, rings and tap buffers with real numbers and drives the real biltick_ctrl through its 22 taps. Its parameters are fitted at each corner to a DC transfer of the extracted converter and to the rings released at six fit levels, which lie between and beyond the five levels of the conversion testbench and never at them. The signoff bench `conversion` simulates the whole transistor circuit once a corner, fits the model at the same corner, compares the model's codes with the five transistor codes and runs the model's ramp and sine for its full-code linearity and SNDR. The bench `model_fullcode` runs the same fit and the ramp and sine alone at tt, as the short target of the model's planted fault (Real-number model, in doc/). `make model` builds the model's Verilator testbench once for every run. The bench `logic` runs a self-checking Verilator testbench of biltick_ctrl around the model and an Icarus reset test, and the bench `flow` runs the stock OpenROAD flow on biltick_ctrl for sky130hd and reads its slack and routing reports. Five planted faults (`tests/faults/`) are run in the whole run. Four are caught: 25 fF added from the top netlist to every ring node of both drawn channels (row model_span_typical, so its run needs only the bench model_fullcode at tt), a window one cycle short (row logic_bench), a header finger whose source the ra line of the drawn core no longer reaches (LVS of vi_core), and a ring stage's drain via left out of the drawn channel (LVS of ring_channel). The fifth, a header replica feed drawn at a quarter width, is no longer caught by its row header_margin since the ring stage lost its latch nfets: it leaves 0.084 V at ff_hot against the bound of 0.08 V. It is kept unchanged and listed in `signoff/pending` as a miss.
 
 ## Building and checking
 
@@ -127,44 +127,33 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Veri
 | `make flow` | The stock OpenROAD flow on biltick_ctrl for sky130hd into `build/flow` (the flow's own `make lvs` fails as installed and is left out) |
 | `python3 doc/plots.py --run build/signoff/biltick --out doc` | Redraws the datasheet's plots from the run folders of a whole run |
 
-`.ci/run` installs what the checks use and calls `make test`. The whole run of commit 464b82c took 26.9 minutes and 143.5 CPU-minutes on 8 cores (user and system time of `.ci/run`), within the specification's aim of 30 minutes and the project's budget of 200 CPU-minutes, so on a machine of two cores it needs about 75 minutes of CI's 120. The table gives each testbench's ngspice time in that run, the analysis and netlist time that `rusage all` reports at the end of every deck, added over the decks of a command testbench and over the samples of vi_offset. `python3 -m measure.bench_times build/signoff/biltick/spec` prints it from a run folder.
+`.ci/run` installs what the checks use and calls `make test`. The project holds the whole run to 230 CPU-minutes on 8 cores. With both ring channels extracted it is far over: the project's CI of commit 76af739 used 547.8 CPU-minutes (545.6 user, 2.2 system) in 96.4 minutes, and stopped at the planted faults before the drawn blocks' own runs. The whole run of commit 464b82c, with the channels still schematics, used 143.5 CPU-minutes in 26.9 minutes. This miss is listed in `signoff/pending` (ci_cpu_budget). On a machine of two cores the present run would take more than CI's 120 minutes.
+
+The table gives each testbench's ngspice time in the whole run of commit 9be83c9 on this machine, with eight testbenches at a time on 8 cores: the analysis and netlist time that `rusage all` reports at the end of every deck, added over the decks of a command testbench and over the samples of vi_offset. `python3 -m measure.bench_times build/signoff/biltick/spec` prints it from a run folder. Its total is 30,420 s (507 CPU-minutes). The older design's ring_frequency at tt took 151 s on this machine on 2026-12-23 against 65 s in the run of commit 464b82c, so a slower machine may account for part of the rise.
 
 | Testbench | tt (s) | ss_cold (s) | ff_hot (s) | What runs |
 |---|---|---|---|---|
-| conversion | 919 | 917 | 913 | whole circuit, five levels and the repeat (6.87 us), with the model's DC transfer and ring release |
-| small_input | 820 | 810 | 838 | whole circuit, eight small levels after the bias has settled (8.87 us) |
-| vi_linearity | 381 | 366 | 362 | converter, header and rings, three periods and the ramps (3.21 us recorded) |
-| wake | 246 | 240 | 243 | whole circuit from sleep to the second code (2.52 us) |
-| vi_offset | 310 | | | 50 mismatch samples of a three-point DC transfer |
-| model_fullcode | 253 | | | the model's DC transfer and ring release alone |
-| ring_frequency | 65 | 52 | 71 | converter, header and rings at +FS and -FS, 2 ns step |
-| power_down | 20 | 16 | 18 | macro awake, running and asleep, gear at 8 ns |
-| planted faults | | | | circuit_ring_load 230 s (model_fullcode at tt), circuit_replica_feed 173 s (ring_frequency at three corners), logic_window_short about 45 s of wall time |
+| conversion | 3802 | 3792 | 3607 | whole circuit, five levels and the repeat (6.87 us), with the model's DC transfer and ring release |
+| small_input | 2956 | 3011 | 2975 | whole circuit, eight small levels after the bias has settled (8.87 us) |
+| vi_linearity | 1442 | 1389 | 1471 | converter, header and rings, three periods and the ramps (3.21 us recorded) |
+| wake | 987 | 979 | 879 | whole circuit from sleep to the second code (2.52 us) |
+| vi_offset | 1279 | | | 50 mismatch samples of a three-point DC transfer |
+| model_fullcode | 1172 | | | the model's DC transfer and ring release alone |
+| ring_frequency | 180 | 151 | 185 | converter, header and rings at +FS and -FS, 2 ns step |
+| power_down | 55 | 47 | 61 | macro awake, running and asleep, gear at 8 ns |
+| planted faults | | | | circuit_replica_feed 142, 115 and 158 s (ring_frequency at three corners); circuit_ring_load (model_fullcode at tt) and logic_window_short not timed in this run |
 
-The logic testbench took about 48 s and the flow about 150 s of wall time in the whole run of commit 1287e72 (not timed in this one), and the drawn core's own sign-off (DRC, LVS, extraction, vi_core_offset and its fault) about 20 s. The rest of the 143.5 CPU-minutes is signoff's netlisting and extraction, the builds and pytest.
-
-## Layout of the repository
-
-| Folder | Contents |
-|---|---|
-| `cells/` | One SPICE subcircuit a block: vi_core, ring_stage, ring, tap_buffer, ring_channel (a ring with its tap buffers), level_shifter, bias, and the top biltick_analog, whose blocks and wire loads (`biltick_analog_blocks.inc`) the V/I testbenches also place at their top level |
-| `layout/` | The Magic scripts that draw vi_core and ring_channel from the kit's device generators, and their make rules |
-| `sweeps/` | Configurations outside sign-off: the crossings of the specification's ranges, the mismatch records, the resistive supply grid, the noise estimates and the cancellation's comparison variant |
-| `rtl/` | biltick_ctrl and its submodules in SystemVerilog, the d_cosim wrapper and its make rules |
-| `model/` | The real-number model of the analog part, its record testbench, and the decks of the fit's block simulations |
-| `flow/` | The OpenROAD flow script, its configuration and constraints for biltick_ctrl |
-| `benches/` | ngspice testbenches, one a figure group, and in `benches/logic/` the logic's Verilator testbench, its Icarus reset test and the timing-diagram testbench |
-| `measure/` | Python measurements that the testbenches' post scripts and the command testbenches (model, logic, flow) run, with tests in `tests/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, real-number model, design review, drawn core, integration settings, ring gain, crossings and mismatch records, and design failure notes |
-| `tests/faults/` | Planted faults, each a patch that the sign-off run applies to a copy |
+The time goes into the devices' evaluation at every step, not into the extraction's many small capacitances: a copy of ring_frequency at tt with every extracted capacitance under 0.1 fF dropped (0.5 % of the channel's capacitance) ran in 128 s against 138 s as extracted, on 2026-12-23. The logic testbench took about 48 s and the flow about 150 s of wall time in the whole run of commit 1287e72 (not timed since). The rest of the CPU-minutes is signoff's netlisting and extraction, the builds and pytest.
 
 ## Open items
 
 Every item below stands in `signoff/pending`, which `make test` prints, so the verdict of a whole run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-- The small-input testbench reads a largest departure of 0.65 LSB at tt in the whole run of commit 9be83c9, where the design before the ring stage change read 0.086 LSB, so the stage without latch nfets has made small inputs worse and the row, met at tt before, is missed there. It reads 0.293 LSB at ss_cold (signoff sim, 2026-12-23) against the 0.25 LSB that the project holds it to. The cause at tt is not yet traced. It is not the rings pulling each other, which read at most 0.095 LSB at the ring nodes with the former schematic rings, but the tap buffers: their output falls later than it rises, so the steps that the logic counts come alternately long and short. Three recorded attempts (output cascodes, own header gate feeds, the output pfet at minimum width, adopted) leave it open, and a tap buffer that takes both output edges from a falling drain is the fix at the cause (failure note "Uneven tap steps at small inputs").
-- The records outside CI (crossings, mismatch, ring gain, supply grid, whole-chain offset and cancellation) were all made before the ring channels were drawn and their stage changed, so every one is stale. The crossings of the small-input and conversion testbenches and the ring pair record were started on the drawn channels and stopped unfinished, to leave the machine to the whole run.
+- The small-input testbench reads largest departures of 0.6495, 0.2926 and 0.3594 LSB at tt, ss_cold and ff_hot in the whole run of commit 9be83c9, against the 0.25 LSB that the project holds it to; the design before the channels were drawn and the ring stage changed read 0.086, 0.317 and 0.042 LSB (whole run of commit 464b82c), so the row, met at tt and ff_hot before, is missed there now. The cause is the tap buffers. With the drawn channel at tt the ring nodes' crossings stay even within 0.1 of a step, but each tap switches only when its rising ring node reaches about 0.77 V, and its output falls about 2.2 ns later than it rises after the crossings (1.78 ns a step), because the fall waits for drain_p to rise through its limiter. Stronger limiters even the edges at tt and ss_cold but leave the taps missing edges at ff_hot at the lowest ring current, a low-threshold input pair moves both limits together, and a set-reset latch on the two drains waits for the same slow rise. With the three recorded attempts before, the row stays open. A study on the extracted netlist with the output inverter replaced by a NOR set-reset latch, set by drain_n and reset by drain_p, so that both output edges follow a drain's rise, brings the two delays within 0.16 ns of each other at every corner; it is not drawn yet, and the small-input testbench has not run with it (failure note "Uneven tap steps at small inputs", section With the drawn channels).
+- The planted fault circuit_replica_feed (the header replica feed at a quarter width) no longer fails header_margin: it leaves 0.279, 0.383 and 0.084 V at tt, ss_cold and ff_hot against 0.08 V. It is kept unchanged as a listed miss.
+- The whole run is over its CPU budget and the specification's aim of 30 minutes (547.8 against 230 CPU-minutes, and 96.4 minutes, in the project's CI of commit 76af739), and nothing has been cut yet.
+- The ring pair record on the drawn channels reads a code difference sigma of 7.77 codes over 20 mismatch samples at tt, against the 2.3 codes that the project holds it to and 1.78 codes with the former ring stage. The spread is the present stage's own (the same share of the frequency on its schematic), about 7.5 mV at the input beside the converter's 2.38 mV (Mismatch records, Ring pair).
+- The other records outside CI (crossings, the other mismatch records, ring gain, supply grid, whole-chain offset and cancellation) were made before the ring channels were drawn and their stage changed, so they are stale.
 - Over five mismatch samples of the wake testbench at tt, the tail current was 0.94 to 4.54 % from its settled value when the first window opened (0.11 % without mismatch in that record, 0.18 % in the whole run of commit 1287e72), because the boost diode units settle on their own mismatched level. The record was made on 2026-12-22 on an earlier design and has not been rerun (Mismatch records).
 - The stretch third harmonic at tt (-66 dBc) is missed by 0.69 dB on the extracted core (-65.31 dBc, within 0.04 dB over halvings of step and reltol and over the record's start). The static third order of the converter is at its null for the present ratios.
 - Over ten mismatch samples of the linearity testbench at tt, the third harmonic read -62.73 to -72.14 dBc with the spectral floor less than 10 dB under it in five samples. That record was read with the earlier plain fit over five periods, which the ring edges at the record's ends disturb, and has not been rerun with the ramped fit (Mismatch records).
