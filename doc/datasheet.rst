@@ -298,7 +298,7 @@ signoff's own tables label that mixed netlist "schematic".
 The model rows come from the real-number model, fitted at each corner to block simulations of that corner.
 n/a marks a corner at which a row is not judged.
 
-The figures of the table below come from the whole sign-off run of commit 9be83c9 (``bash .ci/run`` in a clean clone with an empty HOME on 2026-12-23, ``signoff run`` on signoff/biltick.toml, signoff/ring_channel.toml and signoff/vi_core.toml), with trapezoidal integration at 0.05 ns in every testbench that reads ring phases or ring-edge currents, gear at 8 ns for the idle currents (Integration settings).
+The figures of the table below come from the whole sign-off run of commit e08b02f (``bash .ci/run`` in a clean clone with an empty HOME on 2026-12-24, ``signoff run`` on signoff/biltick.toml, signoff/ring_channel.toml and signoff/vi_core.toml; the design is that of commit 9be83c9), with trapezoidal integration at 0.05 ns in every testbench that reads ring phases or ring-edge currents, gear at 8 ns for the idle currents (Integration settings).
 
 .. list-table:: Macro
    :header-rows: 1
@@ -314,10 +314,10 @@ The figures of the table below come from the whole sign-off run of commit 9be83c
    * - Smallest step between adjacent codes of five levels, -FS to +FS, typical corner (codes)
      - function_typical
      - at least 60
-     - 78
+     - 104
      - n/a
      - n/a
-     - extracted core
+     - extracted core and channels
    * - Smallest step between adjacent codes of five levels, -FS to +FS (codes)
      - function_corners
      - at least 60
@@ -336,8 +336,8 @@ The figures of the table below come from the whole sign-off run of commit 9be83c
      - inl
      - at most 2
      - 0
-     - 0
-     - 1.0
+     - 0.5
+     - 1
      - extracted core and channels
    * - Difference of two single conversions at one level (codes)
      - repeat_diff
@@ -345,7 +345,7 @@ The figures of the table below come from the whole sign-off run of commit 9be83c
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted core and channels
    * - Phase difference of two single conversions at one level (LSB)
      - repeat_phase
      - at most 0.05
@@ -370,7 +370,7 @@ The figures of the table below come from the whole sign-off run of commit 9be83c
    * - Voltage across the main tail and its cascode at +FS (V)
      - tail_headroom
      - at least 0.75
-     - 1.450
+     - 1.45
      - 1.059
      - 1.894
      - extracted core and channels
@@ -384,38 +384,38 @@ The figures of the table below come from the whole sign-off run of commit 9be83c
    * - V/I third harmonic, stretch target (dBc)
      - vi_hd3_stretch
      - at most -66 (stretch)
-     - -65.24
+     - -65.31
      - n/a
      - n/a
-     - extracted core
+     - extracted core and channels
    * - Spectral floor beside the third harmonic, below it (dB)
      - floor_margin
      - at least 10
-     - 55
+     - 54.72
      - 32.88
      - 57.62
      - extracted core and channels
    * - V/I input-referred offset, sigma of 50 mismatch samples, untrimmed (mV)
      - vi_offset
      - at most 3
-     - 2.377
+     - 2.407
      - n/a
      - n/a
-     - extracted core
+     - extracted core and channels
    * - Highest ring frequency at full scale (MHz)
      - ring_frequency
      - at most 50
-     - 31.3
+     - 31.26
      - 28.89
      - 33.27
      - extracted core and channels
    * - Voltage across the PMOS that feeds the header replica at +FS (V)
      - vhdr_headroom
      - at least 0.2
-     - 1.03
-     - 0.4419
-     - 1.768
-     - extracted core
+     - 0.9981
+     - 0.4017
+     - 1.744
+     - extracted core and channels
    * - Header replica top above the ring tops at full scale (V)
      - header_margin
      - at least 0.08
@@ -428,29 +428,29 @@ The figures of the table below come from the whole sign-off run of commit 9be83c
      - at most 300
      - n/a
      - n/a
-     - 10.84
-     - extracted core
+     - 10.67
+     - extracted core and channels
    * - Power-down current, stretch target (nA)
      - sleep_current_stretch
      - at most 100 (stretch)
      - n/a
      - n/a
-     - 10.84
-     - extracted core
+     - 10.67
+     - extracted core and channels
    * - Largest voltage across a 1.8 V device, entering sleep and asleep (V)
      - device_stress_sleep
      - at most 1.98
      - 1.8
      - 1.71
      - 1.89
-     - extracted core
+     - extracted core and channels
    * - Largest ring or replica top, entering sleep and asleep (V)
      - ring_top_sleep
      - at most 1.98
-     - 1.233
-     - 1.403
-     - 0.9653
-     - extracted core
+     - 1.26
+     - 1.438
+     - 0.9858
+     - extracted core and channels
    * - Wake-up from the fall of sleep to a code within 2 LSB of settled (us)
      - wake_time
      - at most 1.5
@@ -464,12 +464,12 @@ The figures of the table below come from the whole sign-off run of commit 9be83c
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted core and channels
    * - Tail current error when the first window opens (%)
      - tail_error
      - at most 0.5
      - 0.1838
-     - 0.1910
+     - 0.191
      - 0.2881
      - extracted core and channels
    * - Requests of the wake sequence that gave no code (codes)
@@ -478,7 +478,7 @@ The figures of the table below come from the whole sign-off run of commit 9be83c
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted core and channels
    * - Largest voltage across a 1.8 V device, asleep, waking and converting (V)
      - device_stress_wake
      - at most 1.98
@@ -499,7 +499,7 @@ The figures of the table below come from the whole sign-off run of commit 9be83c
      - 1
      - 1
      - 0
-     - model and extracted core
+     - model and extracted core and channels
    * - Code span of a ramp of 4096 levels, -FS to +FS (codes)
      - model_span
      - at least 256
@@ -512,13 +512,13 @@ The figures of the table below come from the whole sign-off run of commit 9be83c
      - at most 2
      - 0.7132
      - 0.5956
-     - 0.6960
+     - 0.696
      - model
    * - SNDR of single conversions of a full-scale sine (dB)
      - model_sndr
      - at least 49.9
      - 51.37
-     - 50.6
+     - 50.60
      - 52.32
      - model
    * - Failures of the self-checking logic testbench around the model (failures)
@@ -746,8 +746,8 @@ Whole-chain offset
 
 Over ten fixed-seed mismatch samples at tt, a single conversion at zero input read a window phase with a sigma of 2.17 LSB, or 2.75 mV at the full-scale gain of that design (0.79 codes/mV), and its codes a sigma of 2.02 LSB (``make mismatch_offset``, Mismatch records, Offset at zero input).
 The record was made on 2026-12-23 on commit c8cee52, with the extracted core and the ring channels as schematics with estimated wire loads, before the channels were drawn and their stage changed, so it is stale for the present design.
-It takes in the V/I converter, the bias, the headers, the rings, the tap buffers and the logic, and it agrees with the converter's offset (2.38 mV, row vi_offset) and the ring pair's difference added in quadrature.
-The ring pair record on the drawn channels reads a difference sigma of 7.77 codes at tt (Mismatch records, Ring pair), against 1.78 codes with the former stage, so the present design's whole-chain offset is larger than this record's, about 7.9 mV if the two add in quadrature as they did before; it has not been measured.
+It takes in the V/I converter, the bias, the headers, the rings, the tap buffers and the logic, and it agrees with the converter's offset (2.38 mV in the whole run of commit 464b82c, row vi_offset) and the ring pair's difference added in quadrature.
+The ring pair record on the drawn channels reads a difference sigma of 7.77 codes at tt (Mismatch records, Ring pair), against 1.78 codes with the former stage, so the present design's whole-chain offset is larger than this record's, about 7.9 mV if the two add in quadrature as they did before (2.41 mV and 7.5 mV); it has not been measured.
 
 Cancellation of the third harmonic
 ----------------------------------

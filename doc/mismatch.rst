@@ -47,7 +47,7 @@ The row ring_pair_difference holds the sigma to 2.3 codes, and it is missed at 7
 The difference is 1.77 % of the frequency as extracted and 1.76 % on the schematic, so the wiring does not cause it: the ring stage does.
 The earlier record, made on 2026-12-22 with the testbench of commit c8b1b78 on the former stage (forward nfets 0.42/0.75 and latch nfets 0.42/2.25, schematic channels with estimated wire loads), read a difference sigma of 0.101 MHz at 20.7 MHz, 0.49 %, or 1.78 codes.
 The present stage has no latch nfets and forward nfets of 0.42/0.5, adopted to win back the ring gain that the drawn wiring took (failure note on the ring gain lost to the drawn wiring), and its frequency spread between two rings is 3.6 times that of the former stage.
-At the present gain of 1.04 codes/mV at tt, 7.77 codes stand for about 7.5 mV at the input, against the V/I converter's own 2.38 mV (row vi_offset); the specification's offset row states the converter alone, so no row of the sign-off fails, and the miss is listed in signoff/pending.
+At the present gain of 1.04 codes/mV at tt, 7.77 codes stand for about 7.5 mV at the input, against the V/I converter's own 2.41 mV (row vi_offset, whole run of commit e08b02f); the specification's offset row states the converter alone, so no row of the sign-off fails, and the miss is listed in signoff/pending.
 Which of the stage's devices carries the spread has not been separated.
 
 V/I linearity

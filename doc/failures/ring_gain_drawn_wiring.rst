@@ -35,3 +35,13 @@ The last was adopted: the two halves are coupled by the latch pfets alone, and t
 At ss_cold the same stage gave 2.26 MHz/uA against 2.00 without the shorter nfets.
 The drawn node capacitance fell to about 6.2 fF with the latch nfets gone (Drawn ring channel).
 With both channels extracted, ring_frequency read 31.3, 28.9 and 33.3 MHz for the faster ring at full scale at tt, ss_cold and ff_hot (signoff sim at each corner, 2026-12-23), and the channel alone runs at 25.5, 23.9 and 26.7 MHz at the mid-scale current (signoff run of signoff/ring_channel.toml, 2026-12-23).
+
+Costs found after the change
+----------------------------
+
+The stage was chosen on ring gain alone, and two figures that the study did not read moved against it.
+
+- The frequency spread between two rings at one current is 1.77 % (sigma of the difference over 20 mismatch samples at tt), against 0.49 % with the former stage, so the ring pair reads 7.77 codes against the 2.3 codes that the project holds it to (Mismatch records, Ring pair, 2026-12-23).
+- The small-input testbench reads 0.6495 LSB at tt, against 0.086 LSB with the former stage on the schematic channels. The ring nodes' crossings stay even; the tap buffers' rising and falling delays differ by more than a step with the new ring edges (failure note on uneven tap steps at small inputs).
+
+A stage for the drawn channel has to be chosen on its gain, its pair spread and the tap buffer's edges together. The latch nfets at 0.42/1.0, with 1.25 times the former gain, were not run against the last two.
