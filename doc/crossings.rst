@@ -195,6 +195,99 @@ It ran as ``signoff sim sweeps/crossings.toml small_input --corner ff_hot_low,ff
 ss_cold_rc_low misses the row by 0.009 LSB, away from zero, as ss_cold does.
 Both are slow and cold, where the tap buffers' falling output lags their rising output the most (failure note on uneven tap steps at small inputs), and the miss is listed with the row's pending line.
 
+Conversion on the drawn channels
+--------------------------------
+
+The conversion testbench ran in the same command as the small-input testbench below, on the design of commit 9be83c9 with the V/I core and both ring channels extracted, and took 3345 to 3468 s of ngspice time a run. Every row of the testbench is met at every crossing.
+
+.. list-table:: Conversion at the crossings, drawn channels
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ff_cold_rc_high
+     - ss_cold_rc_low
+   * - Codes at -FS, -FS/2, 0, +FS/2, +FS, then -FS
+     - -240 -120 0 120 240 -240
+     - -204 -102 0 102 204 -204
+     - -234 -117 0 117 234 -234
+   * - Codes of the model at the five levels
+     - -240 -120 0 120 241
+     - -204 -102 0 102 204
+     - -235 -117 0 117 235
+   * - Span (codes), at least 256
+     - 480
+     - 408
+     - 468
+   * - Active power (uW), at most 280
+     - 156.6
+     - 186.5
+     - 141.2
+   * - Tail and cascode headroom at +FS (V), at least 0.75
+     - 1.295
+     - 1.743
+     - 1.065
+   * - Repeated conversion, phase (LSB), at most 0.05
+     - 0.0021
+     - 0.0001
+     - 0.0034
+   * - Model against transistors (LSB), at most 2
+     - 1
+     - 0
+     - 1
+   * - Model span over a ramp (codes)
+     - 481
+     - 408
+     - 470
+   * - Model INL over a ramp (LSB), at most 2
+     - 1.11
+     - 0.91
+     - 0.61
+   * - Model SNDR (dB), at least 49.9
+     - 51.82
+     - 50.69
+     - 52.16
+
+ff_cold_rc_high, fast and cold with high passives, has the smallest span (408 codes) and SNDR (50.69 dB), 0.79 dB above the row.
+
+Small inputs on the drawn channels
+----------------------------------
+
+The small-input testbench was rerun at the three crossings on the design of commit 9be83c9 (run from commit e08b02f, the same circuit), with the V/I core and both ring channels as their extractions.
+It ran as ``signoff sim sweeps/crossings.toml conversion small_input --corner ff_hot_low,ff_cold_rc_high,ss_cold_rc_low --samples 0 -j 6`` on 2026-12-24, six runs at a time, and took 3110 to 3202 s of ngspice time a run.
+
+.. list-table:: Small inputs at the crossings, drawn channels
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ff_cold_rc_high
+     - ss_cold_rc_low
+   * - Codes
+     - 2 -18 -2 2 -4 4 -2 18
+     - 0 -16 0 0 -4 4 0 16
+     - 0 -18 0 2 -4 4 -2 18
+   * - Window phases (LSB)
+     - +1.063 -18.625 -1.042 +1.705 -3.744 +3.892 -1.683 +18.646
+     - +0.162 -16.315 -0.152 +0.664 -3.504 +3.516 -0.653 +16.326
+     - +0.331 -18.663 -0.318 +1.271 -3.317 +3.339 -1.257 +18.679
+   * - Gain through +/-16 mV (LSB/mV)
+     - 1.165
+     - 1.020
+     - 1.167
+   * - Gain through +/-0.3 mV against it
+     - 3.012
+     - 0.512
+     - 0.926
+   * - Largest departure (LSB), at most 0.25
+     - 0.703
+     - 0.566
+     - 0.409
+
+The row is missed at every crossing, as at the three sign-off corners (0.6495, 0.2926 and 0.3594 LSB in the whole run of commit e08b02f).
+At ff_hot_low the gain through +/-0.3 mV is three times the outer gain, as at tt. At ff_cold_rc_high the +/-0.3 and +/-1.2 mV levels read half of it.
+The cause is the tap buffers' uneven rising and falling delays with the present ring edges (failure note on uneven tap steps at small inputs, section With the drawn channels), and the miss is listed with the row's pending line.
+
 Supply grid
 -----------
 

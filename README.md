@@ -87,7 +87,7 @@ All figures below are from the whole sign-off run of commit e08b02f, made by `.c
 | DRC errors of the drawn core and channel, KLayout deck and Magic rules | 0 | 0 | | | layout | met |
 | LVS of the drawn core and channel | match | match | | | layout | met |
 
-The drawn ring channel's first extraction lowered the ring gain by about a quarter, so its stage lost its latch nfets and got shorter forward nfets (failure note on the ring gain lost to the drawn wiring). The drawn rings now run at 25.5 MHz at the ring current of zero input at tt, and the span is larger than with the schematic rings (316, 300 and 350 codes before). The logic rows have no process corner and are listed under tt, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries in one run. The crossings of the specification's ranges and the mismatch records are run outside CI and recorded in doc/ (Crossings of the specification's ranges, Mismatch records). None of them was made with the drawn ring channels, so every one of them is stale.
+The drawn ring channel's first extraction lowered the ring gain by about a quarter, so its stage lost its latch nfets and got shorter forward nfets (failure note on the ring gain lost to the drawn wiring). The drawn rings now run at 25.5 MHz at the ring current of zero input at tt, and the span is larger than with the schematic rings (316, 300 and 350 codes before). The logic rows have no process corner and are listed under tt, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries in one run. The crossings of the specification's ranges and the mismatch records are run outside CI and recorded in doc/ (Crossings of the specification's ranges, Mismatch records). Only the ring pair record and the crossings of the conversion and small-input testbenches were made with the drawn ring channels; the others are stale.
 
 ## Drawn blocks
 
@@ -153,7 +153,8 @@ Every item below stands in `signoff/pending`, which `make test` prints, so the v
 - The planted fault circuit_replica_feed (the header replica feed at a quarter width) no longer fails header_margin: it leaves 0.279, 0.383 and 0.084 V at tt, ss_cold and ff_hot against 0.08 V. It is kept unchanged as a listed miss.
 - The whole run is over its CPU budget and the specification's aim of 30 minutes (506.6 against 230 CPU-minutes, and 91.3 minutes, in the whole run of commit e08b02f), and nothing has been cut yet.
 - The ring pair record on the drawn channels reads a code difference sigma of 7.77 codes over 20 mismatch samples at tt, against the 2.3 codes that the project holds it to and 1.78 codes with the former ring stage. The spread is the present stage's own (the same share of the frequency on its schematic), about 7.5 mV at the input beside the converter's 2.41 mV (row vi_offset) (Mismatch records, Ring pair).
-- The other records outside CI (crossings, the other mismatch records, ring gain, supply grid, whole-chain offset and cancellation) were made before the ring channels were drawn and their stage changed, so they are stale.
+- The crossings of the conversion and small-input testbenches were rerun on the drawn channels (Crossings of the specification's ranges): every conversion row is met, and small_input reads 0.703, 0.566 and 0.409 LSB at ff_hot_low, ff_cold_rc_high and ss_cold_rc_low, missed as at the sign-off corners.
+- The other records outside CI (the other crossings, the other mismatch records, ring gain, supply grid, whole-chain offset and cancellation) were made before the ring channels were drawn and their stage changed, so they are stale.
 - Over five mismatch samples of the wake testbench at tt, the tail current was 0.94 to 4.54 % from its settled value when the first window opened (0.11 % without mismatch in that record, 0.18 % in the whole run of commit 1287e72), because the boost diode units settle on their own mismatched level. The record was made on 2026-12-22 on an earlier design and has not been rerun (Mismatch records).
 - The stretch third harmonic at tt (-66 dBc) is missed by 0.69 dB on the extracted core (-65.31 dBc, within 0.04 dB over halvings of step and reltol and over the record's start). The static third order of the converter is at its null for the present ratios.
 - Over ten mismatch samples of the linearity testbench at tt, the third harmonic read -62.73 to -72.14 dBc with the spectral floor less than 10 dB under it in five samples. That record was read with the earlier plain fit over five periods, which the ring edges at the record's ends disturb, and has not been rerun with the ramped fit (Mismatch records).
