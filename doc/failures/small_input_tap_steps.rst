@@ -239,4 +239,4 @@ A tap buffer whose output takes both edges from one kind of drain edge is even b
      -
      -
 
-Both edges now come about 3.7 ns after the crossings at tt (5.3 ns at ss_cold, 2.8 ns at ff_hot), later than before, and nearly the same for both: the falling delay exceeds the rising one by 0.13 to 0.16 ns, against 1.4 to 3.6 ns as drawn, so a step that begins with a rising tap is 0.08 of a mean step longer than one that begins with a falling tap at every corner, and the taps still switch at the lowest ring top at ff_hot. A common delay only moves each ring's window end by the same few ns. The variant costs seven devices a tap. It is a study on an edited copy of the extracted netlist, with estimated loads of 1 fF on outb and 0.5 fF on drain_n. It is not drawn, its effect on the small-input testbench has not been simulated, and the row small_input stays open (pending) until the tap slots of the channel are redrawn with it.
+Both edges now come about 3.7 ns after the crossings at tt (5.3 ns at ss_cold, 2.8 ns at ff_hot), later than before, and nearly the same for both: the falling delay exceeds the rising one by 0.13 to 0.16 ns, against 1.4 to 3.6 ns as drawn, so a step that begins with a rising tap is 0.08 of a mean step longer than one that begins with a falling tap at every corner, and the taps still switch at the lowest ring top at ff_hot. A common delay only moves each ring's window end by the same few ns. The variant costs seven devices a tap. It is a study on an edited copy of the extracted netlist, with estimated loads of 1 fF on outb and 0.5 fF on drain_n. It is not drawn. A copy of the small-input testbench of the whole run of commit e08b02f at ss_cold, with the same edit to its extracted channels, read a largest departure of 0.1087 LSB (0.2926 as drawn) and a gain through +/-0.3 mV of 0.955 times the outer gain (single run of 2026-12-24, 3212 s of ngspice time); the copies at tt and ff_hot had not finished when this was written. The row small_input stays open (pending) until the tap slots of the channel are redrawn with it.
