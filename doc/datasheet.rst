@@ -60,7 +60,7 @@ Pins
    * - iref
      - in
      - analog
-     - 2 uA reference current into the macro, opened in sleep
+     - 2 uA reference current into the macro, opened in sleep. It must come from a current source on vdd with little capacitance on the pin (Operating conditions)
    * - clk
      - in
      - vdd
@@ -142,7 +142,9 @@ Operating conditions
      -
      - uA
 
-In the testbenches each input is driven through the column model, 10 kohm in series and 200 fF to ground, and iref comes from a pfet_01v8 mirror on vdd.
+In the testbenches each input is driven through the column model, 10 kohm in series and 200 fF to ground, and iref comes from a pfet_01v8 mirror on vdd with no capacitance added on the pin.
+The figures hold for iref from a current source on vdd with little capacitance on the pin, such as that mirror placed beside the macro.
+The pin path opens in sleep and the source pulls the pin up, and the charge held on the pin reaches the reference when the macro wakes, so a source with a large pin capacitance, such as a pad, makes the first code miss the wake-up row.
 The figures below are judged at three corners.
 
 .. list-table::

@@ -268,3 +268,21 @@ The landing on codes around zero was read with its records, the whole run was re
      - Minor
      - The attempts were run again on the present fit (Real-number model, Quantization of single conversions). At 40 kohm the SNDR reads 49.87 dB at tt and 49.49 dB at ss_cold. At 34 kohm it reads 50.50 and 51.15 dB, but 49.76 dB at ff_hot, where the sine's third harmonic reaches -53.8 dBc. Two attempts count on the present fit, so the row stays open and is not shown out of reach.
      - Pending row model_sndr.
+
+Finding on the reference source
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A large capacitance on the iref pin, such as a pad's, makes the first code after wake-up miss the wake-up row.
+     - Minor
+     - The datasheet and README require a source with little pin capacitance.
+     - Reading both pin tables.

@@ -25,7 +25,7 @@ The V/I converter and the rings run from avdd (3.3 V), the tap buffers and the l
 |---|---|---|---|
 | avdd, vdd, vss | supply | 3.3 V, 1.8 V, 0 | |
 | inp, inn | in | analog | Bitline pair, 0.7 V common mode, full scale +/-200 mV differential |
-| iref | in | analog | 2 uA reference current into the macro, opened in sleep |
+| iref | in | analog | 2 uA reference current into the macro, opened in sleep. It must come from a current source on vdd with little capacitance on the pin (Biltick datasheet, Operating conditions) |
 | clk | in | vdd | 100 MHz conversion clock |
 | rst_n | in | vdd | Asynchronous reset, active low, which puts the macro to sleep |
 | sleep | in | vdd | 1 powers the analog down and aborts a window in progress |
